@@ -1,0 +1,47 @@
+# ----------------------------------------------------------------------------
+# Makefile                Build, test and sign-off targets
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+JOBS    ?= $(shell nproc)
+
+.PHONY: all install views test pytest signoff pending clean
+
+# ---- Every view of every drawn cell, in build/ ------------------------------
+
+all: install
+	$(PYTHON) -m sislay.build --out build
+
+install: .stamp-install
+
+.stamp-install: pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
+
+# ---- Committed schematics and abstracts -------------------------------------
+
+views: install
+	$(PYTHON) -m sislay.build --out views --views
+
+# ---- Tests and sign-off, as CI runs them ------------------------------------
+# Both sign-off runs go on even if the tests or the first run fail, and the
+# target fails if any of them did.
+
+test: all
+	@status=0; \
+	for step in "$(PYTHON) -m pytest -q -p no:cacheprovider" \
+	            "$(SIGNOFF) run -j $(JOBS) signoff/primitives.toml" \
+	            "$(SIGNOFF) run -j $(JOBS) signoff/stage1.toml"; do \
+	    start=$$(date +%s); \
+	    echo "==== $$step"; \
+	    $$step || status=1; \
+	    echo "==== $$(( $$(date +%s) - start )) s: $$step"; \
+	done; \
+	exit $$status
+
+pending:
+	@echo "---- signoff/pending ----"; cat signoff/pending
+
+clean:
+	rm -rf build .stamp-install

@@ -1,0 +1,12 @@
+# ----------------------------------------------------------------------------
+# gallery.py              Primitive gallery that sign-off checks
+# ----------------------------------------------------------------------------
+
+from sislay.primitives import DiffPair
+
+CELLS = (
+    DiffPair("nfet", w_um=2.0, l_um=0.5, fingers=4, dummies=1, pattern="abba"),
+    DiffPair("nfet", w_um=1.0, l_um=0.15, fingers=6, dummies=2, pattern="abab"),
+    DiffPair("pfet", w_um=3.0, l_um=1.0, fingers=8, dummies=2, pattern="abba", body="well"),
+    DiffPair("pfet", w_um=1.5, l_um=0.5, fingers=2, dummies=0, pattern="abab", body="source"),
+)

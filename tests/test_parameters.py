@@ -1,0 +1,85 @@
+# ----------------------------------------------------------------------------
+# test_parameters.py      Parameter checks of every primitive
+# ----------------------------------------------------------------------------
+
+from dataclasses import fields, replace
+
+import pytest
+
+from sislay.primitives import DiffPair, GuardRing
+
+PRIMITIVES = [DiffPair(), DiffPair("pfet", body="source"), GuardRing()]
+
+
+def past_limits(item):
+    meta = item.metadata
+    if meta["kind"] == "length":
+        return [round(meta["low"] - 0.005, 3), round(meta["high"] + 0.005, 3)]
+    if meta["kind"] == "count":
+        return [meta["low"] - 1, meta["high"] + 1]
+    return ["bogus", ""]
+
+
+def garbled(item):
+    if item.metadata["kind"] == "length":
+        return ["2um", None, True, float("nan"), float("inf")]
+    if item.metadata["kind"] == "count":
+        return ["4", 4.0, True, None]
+    return [None, 1]
+
+
+CASES = [(cell, item.name, value)
+         for cell in PRIMITIVES for item in fields(cell) for value in past_limits(item)]
+GARBLED = [(cell, item.name, value)
+           for cell in PRIMITIVES for item in fields(cell) for value in garbled(item)]
+
+
+@pytest.mark.parametrize("cell, name, value", CASES)
+def test_value_just_past_a_limit_fails(cell, name, value):
+    with pytest.raises(ValueError, match=rf"{type(cell).__name__}\.{name} = "):
+        replace(cell, **{name: value})
+
+
+@pytest.mark.parametrize("cell, name, value", GARBLED)
+def test_garbled_value_fails(cell, name, value):
+    with pytest.raises(ValueError, match=rf"{type(cell).__name__}\.{name} = "):
+        replace(cell, **{name: value})
+
+
+@pytest.mark.parametrize("cell", [DiffPair(pattern="abab"), DiffPair("pfet", pattern="abab"),
+                                  GuardRing()])
+def test_values_at_the_limits_pass(cell):
+    for item in fields(cell):
+        meta = item.metadata
+        if meta["kind"] in ("length", "count"):
+            for value in (meta["low"], meta["high"]):
+                assert getattr(replace(cell, **{item.name: value}), item.name) == value
+
+
+def test_length_off_the_grid_fails():
+    with pytest.raises(ValueError, match=r"DiffPair\.w_um = 2\.0001: must be a multiple of 5 nm"):
+        DiffPair(w_um=2.0001)
+
+
+def test_abba_needs_four_fingers_a_unit():
+    DiffPair(pattern="abba", fingers=8)
+    with pytest.raises(ValueError, match=r"DiffPair\.fingers = 6: must be a multiple of 4"):
+        DiffPair(pattern="abba", fingers=6)
+
+
+def test_fingers_come_in_pairs():
+    with pytest.raises(ValueError, match=r"DiffPair\.fingers = 3: must be even"):
+        DiffPair(pattern="abab", fingers=3)
+
+
+def test_nfet_body_cannot_follow_its_source():
+    DiffPair("pfet", body="source")
+    with pytest.raises(ValueError, match=r"DiffPair\.body = 'source'"):
+        DiffPair("nfet", body="source")
+
+
+def test_name_follows_the_parameters():
+    one = DiffPair("nfet", w_um=2.0, l_um=0.5, fingers=4, dummies=1)
+    assert one.name == "diffpair_nfet_w2_l0p5_f4_d1_abba_well"
+    assert DiffPair("nfet", w_um=2.0, l_um=0.5, fingers=4, dummies=1).name == one.name
+    assert DiffPair("nfet", w_um=2.0, l_um=0.5, fingers=4, dummies=2).name != one.name

@@ -1,0 +1,87 @@
+# sislay
+
+sislay is a Python library of typed layout primitives for the SKY130 process. Each
+primitive is a frozen dataclass whose parameters are checked when it is made, and it
+writes its own SPICE subcircuit, its GDS (drawn with klayout.db, devices included) and
+its LEF. The first release builds the second-order first stage of a 2-1 cascaded
+switched-capacitor sigma-delta modulator from these primitives and signs it off over
+corners, mismatch and extraction.
+
+## 1 Primitives
+
+The primitives drawn so far are listed below. Each is drawn inside its own guard ring.
+
+| primitive | class | parameters |
+|---|---|---|
+| differential pair | `sislay.primitives.DiffPair` | device (nfet, pfet), w_um and l_um per finger, fingers per side, dummies per end, pattern (abba, abab), body (well, source) |
+| guard ring | `sislay.primitives.GuardRing` | kind (ptap, ntap), inner_w_um, inner_h_um, width_um |
+
+The pair places its fingers in units of two that share a drain. Pattern abba puts the
+units in common centroid and needs a multiple of four fingers a side; abab interleaves
+them. Side A's gate and drain buses lie above the finger row and side B's below it,
+mirrored, and a source bus runs on each side. Dummies are tied to the common source,
+gate included, so they are shorted devices. A pfet pair may tie its n-well to its
+source. The ports are DA, DB, GA, GB, S and, with a well tie, B; all but B are on met2,
+and B is the ring's met1.
+
+```python
+from sislay.primitives import DiffPair
+
+pair = DiffPair("pfet", w_um=3.0, l_um=1.0, fingers=8, dummies=2, pattern="abba")
+pair.write("out")          # out/spice, out/gds and out/lef
+```
+
+A parameter out of range, off the 5 nm grid or of the wrong type raises ValueError
+naming the field, its value and what is allowed.
+
+## 2 Set-up
+
+Two commands do all the set-up on a fresh machine, from the repository's root:
+
+| command | what it does |
+|---|---|
+| `make` | installs the package and builds every view of every drawn cell into build/ |
+| `make test` | the tests and sign-off as CI runs them: pytest, then `signoff run signoff/primitives.toml` and `signoff run signoff/stage1.toml`, each whole |
+
+`make views` rewrites the committed schematics and abstracts in views/ after a
+generator changes; sign-off's rebuilt check holds them equal to build/.
+
+## 3 Tools
+
+The project needs the tools below on PATH, with the SKY130 kit under `$PDK_ROOT`.
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC (KLayout deck and Magic's full rules), LVS, extraction, LEF, specification rows and planted faults |
+| ngspice | benches and tests |
+| Magic, Netgen, KLayout | called by sign-off |
+| Python 3.11 with klayout and numpy | the library; pytest for the tests |
+
+Only a sign-off run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed stands in signoff/pending, the list of open items, which CI
+prints at its end.
+
+## 4 Sign-off
+
+signoff/primitives.toml checks a gallery of four pairs (sislay/gallery.py): an nfet
+pair and a pfet pair in each pattern, with different fingers and dummies. Its own rows
+hold each pair's drain and gate capacitance balance, from benches/pair_balance.sp on the
+extracted netlists at every corner, to 2 % or less. The primitives not built yet and
+their planted faults are listed as cells and faults whose files do not exist yet, so each
+stands as an open item. signoff/stage1.toml declares the cells of the first stage in the
+same way; none of them is drawn yet.
+
+## 5 CI time
+
+.ci/run installs what it uses, builds every view, runs `make test` and prints the open
+items. It prints the time of each step. The figures below are from runs of
+`CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of this commit's tree.
+
+| step | 8 cores | 2 cores (`taskset -c 0,1`) |
+|---|---|---|
+| install | TBD | TBD |
+| build every view | TBD | TBD |
+| pytest | TBD | TBD |
+| signoff primitives | TBD | TBD |
+| signoff stage1 | TBD | TBD |
+| whole run | TBD | TBD |
