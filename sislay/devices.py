@@ -6,8 +6,7 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from sislay import tech
-from sislay.geometry import Shapes, cut_array, cut_positions
+from sislay.geometry import Shapes, cut_array
 from sislay.tech import rule
 
 # ---- MOSFET row geometry (nm) ----------------------------------------------
@@ -18,6 +17,7 @@ HEAD_GAP = 350              # diffusion edge to the poly head
 HEAD_HEIGHT = rule("licon_size") + 2 * rule("poly_enc_licon_one")
 STRIP_METAL = 260           # met1 over a strip, wide enough for a via1
 MCON_ENC_END = rule("m1_enc_mcon_one")
+NPC_ENC_LICON = rule("npc_enc_licon")
 
 assert CONTACT_TO_GATE >= rule("licon_gate_space")
 assert STRIP >= rule("diff_ext_gate")
@@ -133,7 +133,7 @@ def mos_row(shapes: Shapes, device: str, w: int, l: int, gates: list, strips: li
 
     # one npc bar over the poly contacts of each side
     for side, span in npc_span.items():
-        grow = 100
+        grow = NPC_ENC_LICON
         shapes.rect("npc", span.left - grow, span.bottom - grow, span.right + grow, span.top + grow)
 
     return Row(strip_x, gate_x, head_y, strip_metal, head_li, diff)

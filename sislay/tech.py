@@ -99,6 +99,7 @@ RULES = {
     "npc_width":             Rule(0.27, "npc.1", "klayout"),
     "npc_space":             Rule(0.27, "npc.2", "klayout"),
     "npc_difflicon_space":   Rule(0.09, "licon.4", "klayout"),
+    "npc_enc_licon":         Rule(0.1, "licon.15", "klayout"),
     # implants
     "implant_width":         Rule(0.38, "nsdm.2", "klayout"),
     "implant_enc_diff":      Rule(0.125, "psd.5a", "magic"),

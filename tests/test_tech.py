@@ -11,12 +11,12 @@ import pytest
 from sislay import tech
 
 TECH = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / tech.PROCESS / "libs.tech"
-KLAYOUT_DECK = TECH / "klayout" / "drc" / "sky130A_mr.drc"
+KLAYOUT_DECKS = [TECH / "klayout" / "drc" / name for name in ("sky130A_mr.drc", "sky130A.lydrc")]
 MAGIC_TECH = TECH / "magic" / "sky130A.tech"
 
 
 def klayout_values(name: str) -> set:
-    text = KLAYOUT_DECK.read_text()
+    text = "\n".join(deck.read_text() for deck in KLAYOUT_DECKS)
     found = re.findall(r'output\("' + re.escape(name) + r'",\s*"[^"]*?([0-9.]+)\s*um\S*"\)', text)
     return {float(value) for value in found}
 

@@ -13,8 +13,9 @@ from sislay.geometry import Shapes, via_pad, via_stack
 from sislay.primitives.guard_ring import GuardRing
 from sislay.tech import nm
 
-BUS = 260                   # met2 bus height, one via1 with its enclosure
-BUS_PITCH = BUS + 140
+BUS = tech.RULES["via_size"].nm + 2 * tech.RULES["m2_enc_via"].nm
+BUS_PITCH = BUS + tech.RULES["m2_space"].nm
+VIA_REACH = tech.RULES["via_size"].nm // 2 + tech.RULES["m1_enc_via_one"].nm
 RING_CLEAR = 330            # drawn devices and wiring to the ring's inner edge
 RING_WIDTH = 0.41
 
@@ -105,7 +106,7 @@ class DiffPair(Cell):
                  for net, y in bus_y.items()}
 
         # drains to their own side's bus, sources to both source buses
-        reach = 160
+        reach = VIA_REACH
         for net, x, metal in zip(strips, row.strip_x, row.strip_metal):
             if net == "DA":
                 shapes.rect("met1", metal.left, metal.bottom, metal.right, bus_y["DA"] + reach)
@@ -144,8 +145,9 @@ class DiffPair(Cell):
             last = min(x for x in row.strip_x if x > box.right)
             shapes.rect("mcon", centre.x - mcon // 2, centre.y - mcon // 2,
                         centre.x + mcon // 2, centre.y + mcon // 2)
-            shapes.rect("met1", first - STRIP_METAL // 2, centre.y - mcon // 2 - 60,
-                        last + STRIP_METAL // 2, centre.y + mcon // 2 + 60)
+            enclosure = tech.RULES["m1_enc_mcon_one"].nm
+            shapes.rect("met1", first - STRIP_METAL // 2, centre.y - mcon // 2 - enclosure,
+                        last + STRIP_METAL // 2, centre.y + mcon // 2 + enclosure)
 
         # guard ring around everything drawn so far
         inner = shapes.bbox(["diff", "poly", "li1", "met1", "met2", "npc", "licon"])

@@ -74,14 +74,16 @@ same way; none of them is drawn yet.
 ## 5 CI time
 
 .ci/run installs what it uses, builds every view, runs `make test` and prints the open
-items. It prints the time of each step. The figures below are from runs of
-`CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of this commit's tree.
+items, with the time of each step. The figures below come from two runs of
+`CI=true HOME=$(mktemp -d) bash .ci/run` on clean clones of commit 4c48276, one on all 8
+cores of the development machine and one under `taskset -c 0,1`. Most of the pytest time
+is the ngspice runs of the bench test, which load the kit's models one after another.
 
-| step | 8 cores | 2 cores (`taskset -c 0,1`) |
+| step | 8 cores | 2 cores |
 |---|---|---|
-| install | TBD | TBD |
-| build every view | TBD | TBD |
-| pytest | TBD | TBD |
-| signoff primitives | TBD | TBD |
-| signoff stage1 | TBD | TBD |
-| whole run | TBD | TBD |
+| install | 5 s | 4 s |
+| build every view | under 1 s | under 1 s |
+| pytest | 25 s | 23 s |
+| signoff primitives | 4 s | 3 s |
+| signoff stage1 | 1 s | 1 s |
+| whole run | 36 s | 32 s |
