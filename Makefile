@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 
-.PHONY: all install views test pytest signoff pending clean
+.PHONY: all install views sizing test pytest signoff pending clean
 
 # ---- Every view of every drawn cell, in build/ ------------------------------
 
@@ -23,6 +23,14 @@ install: .stamp-install
 
 views: install
 	$(PYTHON) -m sislay.build --out views --views
+
+# ---- Hand sizing report ------------------------------------------------------
+# About a minute of ngspice runs on one core; not part of CI.
+
+sizing: doc/sizing.rst
+
+doc/sizing.rst: install modulator/sizing.py modulator/ota.py modulator/loop.py modulator/spectrum.py
+	$(PYTHON) -m modulator.sizing --report $@
 
 # ---- Tests and sign-off, as CI runs them ------------------------------------
 # Both sign-off runs go on even if the tests or the first run fail, and the

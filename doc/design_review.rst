@@ -45,8 +45,10 @@ that covers it.
      - An .op run of integrator1 at tt and at ss, -40 C prints the summing-node common
        mode and the tail's saturation margin, which must be 50 mV or more. The ota bench
        prints its smallest saturation margin.
-     - To come. The ledger comes with the sizing work, and the runs with the OTA and
-       integrator benches.
+     - Partly exists. doc/sizing.rst, section 4, is the ledger (ota1 .op at every
+       corner with the inputs at VCMI, which the sizing set to 0.25 V); the tail keeps
+       112 mV or more. tests/test_sizing.py holds the tail to 50 mV at tt and ss, -40 C.
+       The .op of the integrator1 cell comes with the integrator.
    * - DR2
      - PSRR bench without a DC operating point
      - In the hold configuration the summing node had no DC path. With an offset sigma of
@@ -108,8 +110,11 @@ that covers it.
        not sized to make it fail (the architecture, section 6.4).
      - A pytest case runs the SNDR model with quarter-tail figures at ss, and the fault
        has its entry in sign-off.
-     - To come. The pytest case comes with the sizing work, and the fault entry with the
-       OTA and stage benches.
+     - Partly exists. doc/sizing.rst, section 10: slowing ota1 by four alone
+       keeps the peak at 61.2 dB, but a quarter tail leaves the folding sinks at full
+       current, so both outputs go to the supply at every corner and the fault fails by
+       construction (tests/test_sizing.py). The fault entry comes with the OTA and stage
+       benches.
    * - DR7
      - CI time over 60 minutes on two cores
      - The plan's table added up to 24 minutes rather than 20, and its own factor of three
@@ -144,8 +149,10 @@ that covers it.
        0.91 Vref (the architecture, section 1.1).
      - The sndr command prints the first integrator's peak against the measured linear
        range of the OTA at every corner and at the 1.62 V crossing.
-     - To come. The loop model comes with the sizing work, and the run on the extracted
-       OTA with the stage benches.
+     - Partly exists. doc/sizing.rst, section 10, prints the first integrator's
+       peak swing against ota1's linear range at every corner (0.81 to 0.89 V against
+       1.04 to 1.11 V) and at ff_hot and 1.62 V (0.82 V of range; the loop still peaks at
+       60.1 dB). The sndr command comes with the stage.
    * - DR10
      - OTA noise underestimated and absent from the SNDR bench
      - The OTA noise of the integrating phase is several times the kT/C noise of Cs1 and
@@ -156,8 +163,12 @@ that covers it.
        0.6 pF (the architecture, sections 5.1 and 7.3).
      - The ratio of integrator1's .noise with and without the OTA must agree with the hand
        formula within a factor of 2.
-     - To come. The hand formula and the model come with the sizing work, and the .noise
-       runs with the integrator benches.
+     - Exists. The loop model takes integrator 1's .noise in its integrating
+       phase (doc/sizing.rst, section 2). That noise is 6 to 7 dB over the
+       architecture's estimate, because the kit's nfet_01v8 has about three times the
+       long-channel thermal noise; a hand figure with the kit's own noise factors and the
+       second stage agrees within 30 %, which tests/test_sizing.py holds to a factor of
+       2. The loop then peaks at 60.9 dB or more, 0.9 dB over the row.
    * - DR11
      - Rectangular window read the SNDR up to 20 dB low
      - The record is not periodic in the integrator states, so a rectangular window leaks
@@ -168,7 +179,11 @@ that covers it.
        architecture, section 5.2).
      - The spectrum code is compared with an ideal second-order record at every sweep
        amplitude and must lie within 0.5 dB of a 2^18-sample Hann run.
-     - To come with the sizing work.
+     - Exists, with a listed miss. modulator/spectrum.py uses a Hann window with
+       the signal in three bins. Against the 2^18-sample run, 21 of 31 amplitudes agree
+       within 0.5 dB; the other 10 miss by up to 1.15 dB, because single 2^15 records
+       scatter by 0.5 to 0.66 dB rms. They stay in tests/test_spectrum.py as expected
+       failures.
    * - DR12
      - Second-release rows in the list that bars a release
      - The monitor and cascade rows would keep the pending list non-empty after stage1 is
@@ -182,8 +197,61 @@ that covers it.
        the rows of stage1.
      - The pending rows exist. The release run is to come when stage1 is complete.
 
+--------------------------
+2 Findings of the sizing
+--------------------------
+
+The hand sizing (doc/sizing.rst) ran ngspice on the kit's models at every corner and
+found the cases below in the architecture's choices. Each was mended in the design or
+stands as stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 13 28 7 27 22 12
+
+   * - ID
+     - Title
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - S1
+     - Ahuja compensation rang in the integrator
+     - With Cc near 0.6 pF, the inner loop through the nMOS cascode crossed over above
+       the folding node's pole. The open-loop gain came back above 0 dB near 600 MHz with
+       -186 degrees, which the first-crossing phase margin hid, and integrator 1 settled
+       a full-scale step in 28 to 32 ns against 20 ns.
+     - High
+     - Cc with a 1 kOhm nulling resistor into the first-stage output (Miller). The
+       phase margin is judged at every unity crossing.
+     - doc/sizing.rst, section 6: transient of integrator 1 at every corner, both
+       compensations; tests/test_sizing.py for the settling budget and the crossings.
+     - Exists. 8 to 13 ns at every corner.
+   * - S2
+     - Common-mode latch with VCMI at 0.35 V
+     - A 0.3 V common-mode step of the bottom plates pushed the tail out of saturation at
+       ss, -40 C. The first stage lost its balance and both outputs latched at the
+       supply, since Ci feeds the output common mode back to the inputs.
+     - High
+     - VCMI is 0.25 V, which leaves the tail 112 mV or more at every corner.
+     - doc/sizing.rst, section 6: the kick at every corner for both values of VCMI;
+       tests/test_sizing.py at tt.
+     - Exists. The output common mode returns to VCM at every corner.
+   * - S3
+     - OTA noise over the architecture's budget
+     - The kit's nfet_01v8 gives about twice 4kT gm of drain noise. The folding sinks
+       then dominate, and the integrating-phase noise sits 62.6 dB under the signal at
+       ff_hot against the budget's 71.9 dB.
+     - Medium
+     - None kept. A scratch run outside the project's code, with 1.5 times the first
+       stage's current and Cc, bought 1.1 dB of noise and slowed the ss_hot step from 8.7
+       to 17.2 ns. The design keeps the loop's 0.9 dB margin and states it.
+     - doc/sizing.rst, sections 2 and 10; DR10.
+     - Stands. Peak SNDR 60.9 dB or more in the loop model.
+
 ----------------------------
-2 Cases of the second review
+3 Cases of the second review
 ----------------------------
 
 The table below gives the three cases of the second review. Each concerns a part not

@@ -41,6 +41,12 @@ def choice(default, options):
     return field(default=default, metadata={"kind": "choice", "options": tuple(options)})
 
 
+def number(default, low, high, unit=""):
+    """A plain quantity within [low, high], in the unit its name gives."""
+    return field(default=default, metadata={"kind": "number", "low": low, "high": high,
+                                            "unit": unit})
+
+
 def check_field(owner: str, item, value):
     kind = item.metadata.get("kind")
     where = f"{owner}.{item.name}"
@@ -58,6 +64,13 @@ def check_field(owner: str, item, value):
         low, high = item.metadata["low"], item.metadata["high"]
         if not low <= value <= high:
             raise ValueError(f"{where} = {value!r}: must lie in [{low}, {high}]")
+    elif kind == "number":
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{where} = {value!r}: must be a number")
+        low, high = item.metadata["low"], item.metadata["high"]
+        if not low <= value <= high:
+            unit = f" {item.metadata['unit']}" if item.metadata["unit"] else ""
+            raise ValueError(f"{where} = {value!r}: must lie in [{low}, {high}]{unit}")
     elif kind == "choice":
         options = item.metadata["options"]
         if value not in options:
@@ -83,14 +96,12 @@ class Port:
     use: str = "SIGNAL"       # LEF USE: SIGNAL, POWER or GROUND
 
 
-# ---- Cell ------------------------------------------------------------------
+# ---- Checked dataclass -----------------------------------------------------
 
 
 @dataclass(frozen=True)
-class Cell:
-    """A drawn cell with its schematic, layout and abstract."""
-
-    prefix = "cell"
+class Checked:
+    """A frozen dataclass whose fields are checked when it is made."""
 
     def __post_init__(self):
         owner = type(self).__name__
@@ -100,6 +111,16 @@ class Cell:
 
     def check(self):
         """Rules that tie several parameters together."""
+
+
+# ---- Cell ------------------------------------------------------------------
+
+
+@dataclass(frozen=True)
+class Cell(Checked):
+    """A drawn cell with its schematic, layout and abstract."""
+
+    prefix = "cell"
 
     @property
     def name(self) -> str:

@@ -34,7 +34,19 @@ pair.write("out")          # out/spice, out/gds and out/lef
 A parameter out of range, off the 5 nm grid or of the wrong type raises ValueError
 naming the field, its value and what is allowed.
 
-## 2 Set-up
+## 2 First stage
+
+The stage is sized in code before it is drawn. modulator/ota.py writes the schematic of
+the two-stage OTA (folded-cascode first stage with pMOS inputs, common-source second
+stage, Miller compensation with a nulling resistor, resistive CMFB), modulator/loop.py
+is the behavioural two-integrator loop and modulator/spectrum.py the Hann-window SNDR
+and peak search. `make sizing` runs the sizing (about a minute of ngspice on one core)
+and rewrites doc/sizing.rst, which records every figure with the run that made it:
+the noise budget, the headroom ledger, the OTA at each corner, settling, device sizes,
+budgets and the loop study. The review table, with the findings of the sizing, is
+doc/design_review.rst.
+
+## 3 Set-up
 
 Two commands do all the set-up on a fresh machine, from the repository's root:
 
@@ -46,7 +58,7 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
 `make views` rewrites the committed schematics and abstracts in views/ after a
 generator changes; sign-off's rebuilt check holds them equal to build/.
 
-## 3 Tools
+## 4 Tools
 
 The project needs the tools below on PATH, with the SKY130 kit under `$PDK_ROOT`.
 
@@ -61,7 +73,7 @@ Only a sign-off run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN 
 that everything that failed stands in signoff/pending, the list of open items, which CI
 prints at its end.
 
-## 4 Sign-off
+## 5 Sign-off
 
 signoff/primitives.toml checks a gallery of four pairs (sislay/gallery.py): an nfet
 pair and a pfet pair in each pattern, with different fingers and dummies. Its own rows
@@ -71,7 +83,12 @@ their planted faults are listed as cells and faults whose files do not exist yet
 stands as an open item. signoff/stage1.toml declares the cells of the first stage in the
 same way; none of them is drawn yet.
 
-## 5 CI time
+One case of the project's own tests is a listed miss, kept in as an expected failure:
+the 2^15-sample SNDR of the ideal loop misses the 2^18-sample reference by more than
+0.5 dB at 10 of 31 amplitudes, because single records scatter by about 0.5 dB rms
+(tests/test_spectrum.py, doc/design_review.rst, DR11).
+
+## 6 CI time
 
 .ci/run installs what it uses, builds every view, runs `make test` and prints the open
 items, with the time of each step. The figures below come from two runs of
