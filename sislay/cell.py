@@ -41,6 +41,12 @@ def choice(default, options):
     return field(default=default, metadata={"kind": "choice", "options": tuple(options)})
 
 
+def ratios(default, low, high, longest, key="r"):
+    """A tuple of integers, each within [low, high], one to longest of them."""
+    return field(default=default, metadata={"kind": "ratios", "low": low, "high": high,
+                                            "longest": longest, "key": key})
+
+
 def number(default, low, high, unit=""):
     """A plain quantity within [low, high], in the unit its name gives."""
     return field(default=default, metadata={"kind": "number", "low": low, "high": high,
@@ -71,6 +77,14 @@ def check_field(owner: str, item, value):
         if not low <= value <= high:
             unit = f" {item.metadata['unit']}" if item.metadata["unit"] else ""
             raise ValueError(f"{where} = {value!r}: must lie in [{low}, {high}]{unit}")
+    elif kind == "ratios":
+        low, high, longest = (item.metadata[key] for key in ("low", "high", "longest"))
+        if not isinstance(value, tuple) or not 1 <= len(value) <= longest:
+            raise ValueError(f"{where} = {value!r}: must be a tuple of 1 to {longest} integers")
+        for entry in value:
+            if isinstance(entry, bool) or not isinstance(entry, int) or not low <= entry <= high:
+                raise ValueError(f"{where} = {value!r}: each entry must be an integer "
+                                 f"in [{low}, {high}]")
     elif kind == "choice":
         options = item.metadata["options"]
         if value not in options:
@@ -78,7 +92,9 @@ def check_field(owner: str, item, value):
 
 
 def tag(value) -> str:
-    """A parameter value as it appears in a cell name (0.5 -> 0p5)."""
+    """A parameter value as it appears in a cell name (0.5 -> 0p5, (1, 2) -> 1x2)."""
+    if isinstance(value, tuple):
+        return "x".join(tag(entry) for entry in value)
     if isinstance(value, float):
         text = f"{value:.3f}".rstrip("0").rstrip(".")
         return text.replace(".", "p")

@@ -2,11 +2,16 @@
 # gallery.py              Primitive gallery that sign-off checks
 # ----------------------------------------------------------------------------
 
-from sislay.primitives import DiffPair
+from sislay.primitives import CurrentMirror, DiffPair, DnwProbe
 
 CELLS = (
     DiffPair("nfet", w_um=2.0, l_um=0.5, fingers=4, dummies=1, pattern="abba"),
     DiffPair("nfet", w_um=1.0, l_um=0.15, fingers=6, dummies=2, pattern="abab"),
     DiffPair("pfet", w_um=3.0, l_um=1.0, fingers=8, dummies=2, pattern="abba", body="well"),
     DiffPair("pfet", w_um=1.5, l_um=0.5, fingers=2, dummies=0, pattern="abab", body="source"),
+    CurrentMirror("nfet", w_um=2.0, l_um=1.0, cascode_w_um=2.0, cascode_l_um=0.5,
+                  ratios=(1, 2), dummies=1),
+    CurrentMirror("pfet", w_um=3.0, l_um=1.0, cascode_w_um=2.0, cascode_l_um=0.5,
+                  ratios=(2, 4), dummies=2),
+    DnwProbe(w_um=2.0, l_um=0.5, fingers=2),
 )

@@ -2,36 +2,19 @@
 # test_pair_bench.py      Pair balance bench against hand values
 # ----------------------------------------------------------------------------
 
-import os
-import re
-import subprocess
-from pathlib import Path
-
 import pytest
 
+from bench_runner import ROOT
+from bench_runner import run_deck as run_bench
 from sislay.gallery import CELLS
 
-ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "pair_balance.sp"
-MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 LIMIT_PCT = 2.0
+PAIRS = [cell for cell in CELLS if cell.prefix == "diffpair"]
 
 
-def run_deck(folder: Path, extra: str = "", cells=CELLS) -> dict:
-    """Run the bench on the schematics with lines added; figures by name, in order."""
-    body = DECK.read_text().split("\n", 1)[1]
-    netlists = "\n".join(cell.spice() for cell in cells)
-    deck = (f"* pair balance test\n.lib {MODELS} tt\n.param vdd=1.8\n.temp 27\n"
-            f"{netlists}\n{extra}\n{body}")
-    (folder / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=300)
-    figures = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M):
-        figures.setdefault(name, []).append(float(value))
-    failed = result.returncode != 0 or re.search(r"^Error|error on line|unknown subckt",
-                                                 result.stdout + result.stderr, re.M | re.I)
-    return {"failed": bool(failed), **figures}
+def run_deck(folder, extra="", cells=CELLS):
+    return run_bench(DECK, folder, extra, cells)
 
 
 @pytest.fixture(scope="module")
@@ -75,5 +58,5 @@ def test_gate_capacitor_on_either_side(clean, tmp_path):
 
 
 def test_missing_cell_fails(tmp_path):
-    run = run_deck(tmp_path, cells=CELLS[1:])
+    run = run_deck(tmp_path, cells=[cell for cell in CELLS if cell != PAIRS[0]])
     assert run["failed"]

@@ -6,9 +6,10 @@ from dataclasses import fields, replace
 
 import pytest
 
-from sislay.primitives import DiffPair, GuardRing
+from sislay.primitives import CurrentMirror, DiffPair, DnwProbe, DnwRing, GuardRing
 
-PRIMITIVES = [DiffPair(), DiffPair("pfet", body="source"), GuardRing()]
+PRIMITIVES = [DiffPair(), DiffPair("pfet", body="source"), GuardRing(), CurrentMirror(),
+              CurrentMirror("pfet", ratios=(1, 1, 3, 8)), DnwRing(), DnwProbe()]
 
 
 def past_limits(item):
@@ -17,6 +18,8 @@ def past_limits(item):
         return [round(meta["low"] - 0.005, 3), round(meta["high"] + 0.005, 3)]
     if meta["kind"] == "count":
         return [meta["low"] - 1, meta["high"] + 1]
+    if meta["kind"] == "ratios":
+        return [(meta["low"] - 1,), (meta["high"] + 1,), (1,) * (meta["longest"] + 1), ()]
     return ["bogus", ""]
 
 
@@ -25,6 +28,8 @@ def garbled(item):
         return ["2um", None, True, float("nan"), float("inf")]
     if item.metadata["kind"] == "count":
         return ["4", 4.0, True, None]
+    if item.metadata["kind"] == "ratios":
+        return [[1, 2], "1x2", (1, 2.0), (True,), None]
     return [None, 1]
 
 
@@ -47,12 +52,15 @@ def test_garbled_value_fails(cell, name, value):
 
 
 @pytest.mark.parametrize("cell", [DiffPair(pattern="abab"), DiffPair("pfet", pattern="abab"),
-                                  GuardRing()])
+                                  GuardRing(), CurrentMirror(), DnwRing(), DnwProbe()])
 def test_values_at_the_limits_pass(cell):
     for item in fields(cell):
         meta = item.metadata
         if meta["kind"] in ("length", "count"):
             for value in (meta["low"], meta["high"]):
+                assert getattr(replace(cell, **{item.name: value}), item.name) == value
+        if meta["kind"] == "ratios":
+            for value in ((meta["low"],), (meta["high"],) * meta["longest"]):
                 assert getattr(replace(cell, **{item.name: value}), item.name) == value
 
 
@@ -83,3 +91,20 @@ def test_name_follows_the_parameters():
     assert one.name == "diffpair_nfet_w2_l0p5_f4_d1_abba_well"
     assert DiffPair("nfet", w_um=2.0, l_um=0.5, fingers=4, dummies=1).name == one.name
     assert DiffPair("nfet", w_um=2.0, l_um=0.5, fingers=4, dummies=2).name != one.name
+
+
+def test_probe_fingers_come_in_pairs():
+    with pytest.raises(ValueError, match=r"DnwProbe\.fingers = 3: must be even"):
+        DnwProbe(fingers=3)
+
+
+def test_mirror_name_carries_its_ratios():
+    assert CurrentMirror(ratios=(1, 2)).name == "currentmirror_nfet_w2_l1_cw2_cl0p5_r1x2_d1"
+    assert CurrentMirror(ratios=(2, 1)).name != CurrentMirror(ratios=(1, 2)).name
+
+
+def test_mirror_interleaves_its_branches():
+    from sislay.primitives.mirror import interleave
+    order = interleave([1, 2, 4])
+    assert sorted(order) == [0, 1, 1, 2, 2, 2, 2]
+    assert order[0] == order[-1] == 2

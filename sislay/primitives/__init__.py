@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 
 from sislay.primitives.diffpair import DiffPair
+from sislay.primitives.dnw import DnwProbe, DnwRing
 from sislay.primitives.guard_ring import GuardRing
+from sislay.primitives.mirror import CurrentMirror
 
-__all__ = ["DiffPair", "GuardRing"]
+__all__ = ["CurrentMirror", "DiffPair", "DnwProbe", "DnwRing", "GuardRing"]

@@ -10,14 +10,12 @@ from sislay import tech
 from sislay.cell import Cell, Port, choice, count, length_um
 from sislay.devices import STRIP_METAL, Gate, mos_row
 from sislay.geometry import Shapes, via_pad, via_stack
-from sislay.primitives.guard_ring import GuardRing
+from sislay.primitives.guard_ring import RING_WIDTH, ring_around
 from sislay.tech import nm
 
 BUS = tech.RULES["via_size"].nm + 2 * tech.RULES["m2_enc_via"].nm
 BUS_PITCH = BUS + tech.RULES["m2_space"].nm
 VIA_REACH = tech.RULES["via_size"].nm // 2 + tech.RULES["m1_enc_via_one"].nm
-RING_CLEAR = 330            # drawn devices and wiring to the ring's inner edge
-RING_WIDTH = 0.41
 
 
 @dataclass(frozen=True)
@@ -150,15 +148,8 @@ class DiffPair(Cell):
                         last + STRIP_METAL // 2, centre.y + mcon // 2 + enclosure)
 
         # guard ring around everything drawn so far
-        inner = shapes.bbox(["diff", "poly", "li1", "met1", "met2", "npc", "licon"])
-        inner = inner.enlarged(RING_CLEAR, RING_CLEAR)
-        ring = GuardRing("ntap" if self.device == "pfet" else "ptap",
-                         inner.width() / 1000, inner.height() / 1000, RING_WIDTH)
+        ring, inner, ring_top = ring_around(shapes, self.device)
         width = nm(RING_WIDTH)
-        if self.device == "pfet":
-            grow = width + tech.RULES["nwell_enc_ntap"].nm
-            shapes.add("nwell", inner.enlarged(grow, grow))
-        ring_top = kdb.Box(inner.left - width, inner.top, inner.right + width, inner.top + width)
 
         # a source-tied well joins the ring to the source bus at both sides
         if self.body == "source":

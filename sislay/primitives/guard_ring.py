@@ -6,10 +6,14 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
+from sislay import tech
 from sislay.cell import Cell, Port, choice, length_um
 from sislay.devices import tap_strip
 from sislay.geometry import Shapes
 from sislay.tech import nm
+
+RING_CLEAR = 330            # drawn devices and wiring to the ring's inner edge
+RING_WIDTH = 0.41
 
 CORNER_CLEAR = 60           # keeps side cuts clear of the corner cuts
 
@@ -51,3 +55,21 @@ class GuardRing(Cell):
         sides = draw_ring(shapes, self.kind, inner, nm(self.width_um))
         use = "GROUND" if self.kind == "ptap" else "POWER"
         return shapes, [], [Port("B", "met1", sides["top"], use)]
+
+
+def ring_around(shapes: Shapes, device: str) -> tuple:
+    """A guard ring around everything drawn so far, for a row of one device type.
+
+    nfet rows get a p-tap ring, pfet rows an n-tap ring and an n-well over all.
+    Returns the ring cell, where to place it, and its top side.
+    """
+    inner = shapes.bbox(["diff", "poly", "li1", "met1", "met2", "npc", "licon"])
+    inner = inner.enlarged(RING_CLEAR, RING_CLEAR)
+    ring = GuardRing("ntap" if device == "pfet" else "ptap",
+                     inner.width() / 1000, inner.height() / 1000, RING_WIDTH)
+    width = nm(RING_WIDTH)
+    if device == "pfet":
+        grow = width + tech.RULES["nwell_enc_ntap"].nm
+        shapes.add("nwell", inner.enlarged(grow, grow))
+    top = kdb.Box(inner.left - width, inner.top, inner.right + width, inner.top + width)
+    return ring, inner, top
