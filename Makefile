@@ -39,6 +39,7 @@ doc/sizing.rst: install modulator/sizing.py modulator/ota.py modulator/loop.py m
 test: all
 	@status=0; \
 	for step in "$(PYTHON) -m pytest -q -p no:cacheprovider" \
+	            "$(PYTHON) -m sislay.guard build/gds/*.gds" \
 	            "$(SIGNOFF) run -j $(JOBS) signoff/primitives.toml" \
 	            "$(SIGNOFF) run -j $(JOBS) signoff/stage1.toml"; do \
 	    start=$$(date +%s); \

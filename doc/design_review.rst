@@ -87,8 +87,11 @@ that covers it.
        architecture, sections 2.5 and 6.5).
      - A guard-check case with an nMOS 1.2 um from its tap must fail. LVS runs on the
        comparator and latch cells alone.
-     - To come. The guard check, its case and the DNW ring come with the guard-check
-       work, and the comparator and latch LVS with the stage benches.
+     - Partly exists. sislay/guard.py runs in ``make test`` on every built layout;
+       tests/test_guard.py holds an nMOS 1.2 um (and 1.05 um) from its p-tap to a failure
+       and 0.9 and 1.0 um to a pass. The DNW probe cell of the gallery passes LVS with
+       its island's AVSS apart from the substrate's DVSS, without the substrate-cut
+       marker. The comparator and latch LVS come with the stage benches.
    * - DR5
      - Via fault left the plate connected
      - A unit of a 0.4 pF-class array has tens of via3 cuts. Removing one changes no

@@ -48,6 +48,8 @@ LAYERS = {
     "met4.lbl":   (71, 5),
     "met4.pin":   (71, 16),
     "capm":       (89, 44),
+    "poly.res":   (66, 13),     # poly resistor marker
+    "pnp":        (82, 44),     # PNP identification
     "boundary":   (235, 4),
 }
 

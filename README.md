@@ -14,7 +14,9 @@ The primitives drawn so far are listed below. Each is drawn inside its own guard
 | primitive | class | parameters |
 |---|---|---|
 | differential pair | `sislay.primitives.DiffPair` | device (nfet, pfet), w_um and l_um per finger, fingers per side, dummies per end, pattern (abba, abab), body (well, source) |
+| cascoded current mirror | `sislay.primitives.CurrentMirror` | device, w_um and l_um of the mirror, cascode_w_um and cascode_l_um, ratios of the outputs to the reference, dummies per end |
 | guard ring | `sislay.primitives.GuardRing` | kind (ptap, ntap), inner_w_um, inner_h_um, width_um |
+| deep n-well ring | `sislay.primitives.DnwRing` | inner_w_um, inner_h_um |
 
 The pair places its fingers in units of two that share a drain. Pattern abba puts the
 units in common centroid and needs a multiple of four fingers a side; abab interleaves
@@ -30,6 +32,17 @@ from sislay.primitives import DiffPair
 pair = DiffPair("pfet", w_um=3.0, l_um=1.0, fingers=8, dummies=2, pattern="abba")
 pair.write("out")          # out/spice, out/gds and out/lef
 ```
+
+The mirror's devices carry the match on one diffusion: units of two fingers, interleaved
+by ratio, with shorted dummies at both ends. Their gates tie to IN, the drain of the
+reference cascode (the wide-swing connection); the cascode gates come out on CG, and
+each branch's cascodes sit on a diffusion of their own above. The ports are IN, OUT1 to
+OUTn, CG, S and B.
+
+The deep n-well ring is the island that every analog cell of the stage sits in: a DNW, a
+closed n-well ring with its n-tap on NW, and an inner p-tap ring on B. The probe cell
+DnwProbe puts an nMOS in such an island and a substrate tap ring around it; its LVS
+holds the island's AVSS apart from the substrate's DVSS.
 
 A parameter out of range, off the 5 nm grid or of the wrong type raises ValueError
 naming the field, its value and what is allowed.
@@ -75,10 +88,11 @@ prints at its end.
 
 ## 5 Sign-off
 
-signoff/primitives.toml checks a gallery of four pairs (sislay/gallery.py): an nfet
-pair and a pfet pair in each pattern, with different fingers and dummies. Its own rows
-hold each pair's drain and gate capacitance balance, from benches/pair_balance.sp on the
-extracted netlists at every corner, to 2 % or less. The primitives not built yet and
+signoff/primitives.toml checks the gallery of sislay/gallery.py: four pairs (an nfet
+and a pfet pair in each pattern, with different fingers and dummies), two mirrors and the
+DNW probe. Its own rows hold each pair's drain and gate capacitance balance
+(benches/pair_balance.sp) and each mirror output's current against its ratio
+(benches/mirror_ratio.sp), on the extracted netlists at every corner, to 2 % or less. The primitives not built yet and
 their planted faults are listed as cells and faults whose files do not exist yet, so each
 stands as an open item. signoff/stage1.toml declares the cells of the first stage in the
 same way; none of them is drawn yet.
