@@ -101,7 +101,9 @@ that covers it.
      - The patch removes the whole via3 array of one unit's top plate, which leaves that
        unit open (the architecture, section 6.4).
      - The array_via_open fault must fail lvs on the primitives gallery.
-     - To come with the array work.
+     - Exists. tests/faults/array_via_open.patch leaves out the whole via3 array of one
+       unit of integrator 1's array, and ``signoff run signoff/primitives.toml`` catches it
+       in lvs.
    * - DR6
      - Quarter-tail fault may pass SNDR
      - A behavioural slew-then-linear model put the quarter-tail peak SNDR at 59.6 to

@@ -10,6 +10,7 @@ import numpy as np
 from modulator import spice
 from modulator.loop import Integrator, Loop, peak_sndr
 from modulator.ota import CM_RES_L_UM, CM_RES_W_UM, NETLIST, Ota
+from sislay.primitives import MimArray
 from sislay.cell import Checked, count, number
 
 BOLTZMANN = 1.380649e-23
@@ -466,15 +467,17 @@ def reset_switch_deck(inputs: Inputs) -> str:
 
 # ---- Capacitor arrays ------------------------------------------------------
 
-UNIT_FF = 50.0                 # cap_mim_m3_1 unit, 5 um x 5 um
-
-
 @dataclass
 class Array:
     name: str
+    unit_ff: float              # cap_mim_m3_1 unit, square, 2 fF/um2
     groups: dict                # capacitor -> units on each half
     rows: int
     columns: int
+
+    @property
+    def side_um(self) -> float:
+        return round(math.sqrt(self.unit_ff / 2.0) / 0.005) * 0.005
 
     @property
     def units(self) -> int:
@@ -485,15 +488,24 @@ class Array:
         return (self.rows + 2) * (self.columns + 2)
 
 
+def drawn_array(item: Array) -> MimArray:
+    """The MimArray primitive of an integrator's array, both halves."""
+    counts = tuple(item.groups.values())
+    return MimArray(item.side_um, item.side_um, counts + counts, item.rows, item.columns)
+
+
 def arrays(inputs: Inputs) -> list:
-    cs1 = round(inputs.cs1_pf * 1000 / UNIT_FF)
-    ci1 = round(inputs.ci1_pf * 1000 / UNIT_FF)
-    cs2 = round(inputs.cs2_pf * 1000 / UNIT_FF)
-    first = Array("integrator1", {"Cs1": cs1, "Ci1": ci1}, 8, 8)
-    second = Array("integrator2", {"Cs2": cs2, "Cr2": cs2 * 2 // 3, "Ci2": cs2 * 2}, 5, 5)
+    """Both integrators' arrays. Integrator 2 takes half-size units so that every
+    group has an even count, which a common-centroid grid needs."""
+    first_unit, second_unit = 50.0, 25.0
+    cs1 = round(inputs.cs1_pf * 1000 / first_unit)
+    ci1 = round(inputs.ci1_pf * 1000 / first_unit)
+    cs2 = round(inputs.cs2_pf * 1000 / second_unit)
+    first = Array("integrator1", first_unit, {"Cs1": cs1, "Ci1": ci1}, 8, 8)
+    second = Array("integrator2", second_unit,
+                   {"Cs2": cs2, "Cr2": cs2 * 2 // 3, "Ci2": cs2 * 2}, 7, 7)
     for item in (first, second):
-        if item.units > item.rows * item.columns:
-            raise ValueError(f"{item.name}: {item.units} units do not fit {item.rows} x {item.columns}")
+        drawn_array(item)
     return [first, second]
 
 
@@ -786,10 +798,13 @@ def report(study_: Study, loops: LoopStudy, resistance: dict) -> str:
     out += ["Cc is one cap_mim_m3_1 plate of "
             f"{Ota('ota1').cc_side_um():g} um a side on each output of ota1 ({cc} pF at",
             "typical, high and low capacitance). The integrator capacitors are arrays of",
-            f"{UNIT_FF:g} fF units, each half of the differential pair placed in common centroid",
-            "inside one ring of dummy units.", ""]
-    out += table(["array", "units per half", "active grid", "with the dummy ring"],
-                 [[item.name, ", ".join(f"{name} {units}" for name, units in item.groups.items()),
+            "square unit capacitors, both halves of each integrator in common centroid",
+            "inside one ring of dummy units (sislay.primitives.MimArray). The kit's model adds",
+            "0.15 um to each side, so a 5 um unit is 53 fF and Cs1 0.42 pF; the ratios hold.", ""]
+    out += table(["array", "unit (fF)", "unit side (um)", "units per half", "active grid",
+                  "with the dummy ring"],
+                 [[item.name, f"{item.unit_ff:g}", f"{item.side_um:g}",
+                   ", ".join(f"{name} {units}" for name, units in item.groups.items()),
                    f"{item.rows} x {item.columns}", f"{item.rows + 2} x {item.columns + 2}"]
                   for item in study_.arrays])
 
@@ -903,15 +918,14 @@ def report(study_: Study, loops: LoopStudy, resistance: dict) -> str:
     rows += [[name, f"{value:.3f}", "budget"] for name, value in OTHER_CURRENT_MA.items()]
     rows.append(["total", f"{ota1 + ota2 + rest:.3f}", ""])
     out += table(["item", "current (mA)", "source"], rows)
-    pitch = 6.5
-    array_area = sum(item.with_ring for item in study_.arrays) * pitch ** 2
+    array_area = sum(drawn_array(item).outline().area() for item in study_.arrays) / 1e6
     ota_area = 4 * (device_area_um2(Ota("ota1")) + device_area_um2(Ota("ota2")))
     cc_area = 2 * (Ota("ota1").cc_side_um() ** 2 + Ota("ota2").cc_side_um() ** 2) * 1.2
-    out += ["The area estimate below counts the arrays at a 6.5 um unit pitch, four times the",
-            "drawn gate and diffusion area of the two OTAs for their wiring and rings, and Cc.",
+    out += ["The area estimate below takes the capacitor arrays as sislay draws them, four",
+            "times the gate and diffusion area of the two OTAs for their wiring and rings, and Cc.",
             "The rest of the architecture's area budget is carried over. The specification",
             "allows 0.2 mm2.", ""]
-    rows = [["capacitor arrays with dummy rings", f"{array_area / 1e6:.4f}", "estimate"],
+    rows = [["capacitor arrays with dummy rings", f"{array_area / 1e6:.4f}", "drawn"],
             ["two OTAs", f"{ota_area / 1e6:.4f}", "estimate"],
             ["Cc plates", f"{cc_area / 1e6:.4f}", "estimate"],
             ["switches, comparator, latch, clock, DNW rings, routing", "0.0640", "budget"]]

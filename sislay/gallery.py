@@ -2,7 +2,7 @@
 # gallery.py              Primitive gallery that sign-off checks
 # ----------------------------------------------------------------------------
 
-from sislay.primitives import CurrentMirror, DiffPair, DnwProbe
+from sislay.primitives import CurrentMirror, DiffPair, DnwProbe, MimArray
 
 CELLS = (
     DiffPair("nfet", w_um=2.0, l_um=0.5, fingers=4, dummies=1, pattern="abba"),
@@ -14,4 +14,8 @@ CELLS = (
     CurrentMirror("pfet", w_um=3.0, l_um=1.0, cascode_w_um=2.0, cascode_l_um=0.5,
                   ratios=(2, 4), dummies=2),
     DnwProbe(w_um=2.0, l_um=0.5, fingers=2),
+    # integrator 1: Cs1 and Ci1 of each half in 50 fF units (doc/sizing.rst)
+    MimArray(unit_w_um=5.0, unit_l_um=5.0, groups=(8, 24, 8, 24), rows=8, columns=8),
+    # integrator 2: Cs2, Cr2 and Ci2 of each half in 25 fF units
+    MimArray(unit_w_um=3.535, unit_l_um=3.535, groups=(6, 4, 12, 6, 4, 12), rows=7, columns=7),
 )

@@ -129,6 +129,30 @@ RULES = {
     "m2_enc_via":            Rule(0.055, "m2.4", "klayout"),
     "m2_enc_via_one":        Rule(0.085, "m2.5", "klayout"),
     "m2_area":               Rule(0.0676, "m2.6", "klayout"),
+    # via2, metal 3, via3 and metal 4
+    "via2_size":             Rule(0.2, "via2.1a_a", "klayout"),
+    "via2_space":            Rule(0.2, "via2.2", "klayout"),
+    "m2_enc_via2":           Rule(0.04, "via2.4", "klayout"),
+    "m2_enc_via2_one":       Rule(0.085, "via2.5", "klayout"),
+    "m3_enc_via2":           Rule(0.065, "m3.4", "klayout"),
+    "m3_enc_via2_one":       Rule(0.085, "via2.5", "klayout"),
+    "m3_width":              Rule(0.3, "m3.1", "klayout"),
+    "m3_space":              Rule(0.3, "m3.2", "klayout"),
+    "via3_size":             Rule(0.2, "via3.1_a", "klayout"),
+    "via3_space":            Rule(0.2, "via3.2", "klayout"),
+    "m3_enc_via3":           Rule(0.06, "via3.4", "klayout"),
+    "m3_enc_via3_one":       Rule(0.09, "via3.5", "klayout"),
+    "m4_enc_via3":           Rule(0.065, "m4.3", "klayout"),
+    "m4_width":              Rule(0.3, "m4.1", "klayout"),
+    "m4_space":              Rule(0.3, "m4.2", "klayout"),
+    # MiM capacitor
+    "capm_width":            Rule(1.0, "capm.1", "klayout"),
+    "capm_space":            Rule(0.84, "capm.2a", "klayout"),
+    "plate_space":           Rule(1.2, "capm.2b", "klayout"),
+    "m3_enc_capm":           Rule(0.14, "capm.3", "klayout"),
+    "capm_enc_via3":         Rule(0.14, "capm.4", "klayout"),
+    "capm_via3_space":       Rule(0.14, "capm.5", "klayout"),
+    "capm_m3_space":         Rule(1.34, "capm.11", "magic"),
 }
 
 

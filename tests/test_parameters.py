@@ -6,10 +6,11 @@ from dataclasses import fields, replace
 
 import pytest
 
-from sislay.primitives import CurrentMirror, DiffPair, DnwProbe, DnwRing, GuardRing
+from sislay.primitives import CurrentMirror, DiffPair, DnwProbe, DnwRing, GuardRing, MimArray
 
 PRIMITIVES = [DiffPair(), DiffPair("pfet", body="source"), GuardRing(), CurrentMirror(),
-              CurrentMirror("pfet", ratios=(1, 1, 3, 8)), DnwRing(), DnwProbe()]
+              CurrentMirror("pfet", ratios=(1, 1, 3, 8)), DnwRing(), DnwProbe(),
+              MimArray(groups=(2, 2), rows=2, columns=2)]
 
 
 def past_limits(item):
@@ -108,3 +109,22 @@ def test_mirror_interleaves_its_branches():
     order = interleave([1, 2, 4])
     assert sorted(order) == [0, 1, 1, 2, 2, 2, 2]
     assert order[0] == order[-1] == 2
+
+
+def test_mim_groups_that_cannot_be_common_centroid_fail():
+    """Integrator 2's groups in 50 fF units hold two odd counts: no common centroid."""
+    with pytest.raises(ValueError, match=r"MimArray\.groups = \(3, 2, 6, 3, 2, 6\): .*cannot be "
+                                         r"placed in common centroid"):
+        MimArray(unit_w_um=5.0, unit_l_um=5.0, groups=(3, 2, 6, 3, 2, 6), rows=5, columns=5)
+    with pytest.raises(ValueError, match=r"do not fit a 2 x 2 grid"):
+        MimArray(groups=(4, 2), rows=2, columns=2)
+
+
+def test_mim_groups_share_the_centre():
+    from sislay.primitives.mim import common_centroid
+    placed = common_centroid([6, 4, 12, 6, 4, 12], 7, 7)
+    for group in range(6):
+        cells = [position for position, owner in placed.items() if owner == group]
+        rows = sum(row for row, _ in cells) / len(cells)
+        columns = sum(column for _, column in cells) / len(cells)
+        assert (rows, columns) == (3.0, 3.0)

@@ -5,6 +5,7 @@
 from sislay.primitives.diffpair import DiffPair
 from sislay.primitives.dnw import DnwProbe, DnwRing
 from sislay.primitives.guard_ring import GuardRing
+from sislay.primitives.mim import MimArray
 from sislay.primitives.mirror import CurrentMirror
 
-__all__ = ["CurrentMirror", "DiffPair", "DnwProbe", "DnwRing", "GuardRing"]
+__all__ = ["CurrentMirror", "DiffPair", "DnwProbe", "DnwRing", "GuardRing", "MimArray"]

@@ -63,7 +63,8 @@ def ring_around(shapes: Shapes, device: str) -> tuple:
     nfet rows get a p-tap ring, pfet rows an n-tap ring and an n-well over all.
     Returns the ring cell, where to place it, and its top side.
     """
-    inner = shapes.bbox(["diff", "poly", "li1", "met1", "met2", "npc", "licon"])
+    inner = shapes.bbox(["diff", "poly", "li1", "met1", "met2", "met3", "met4", "capm", "npc",
+                         "licon"])
     inner = inner.enlarged(RING_CLEAR, RING_CLEAR)
     ring = GuardRing("ntap" if device == "pfet" else "ptap",
                      inner.width() / 1000, inner.height() / 1000, RING_WIDTH)

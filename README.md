@@ -17,6 +17,7 @@ The primitives drawn so far are listed below. Each is drawn inside its own guard
 | cascoded current mirror | `sislay.primitives.CurrentMirror` | device, w_um and l_um of the mirror, cascode_w_um and cascode_l_um, ratios of the outputs to the reference, dummies per end |
 | guard ring | `sislay.primitives.GuardRing` | kind (ptap, ntap), inner_w_um, inner_h_um, width_um |
 | deep n-well ring | `sislay.primitives.DnwRing` | inner_w_um, inner_h_um |
+| cap_mim_m3_1 unit array | `sislay.primitives.MimArray` | unit_w_um, unit_l_um, groups (units of each capacitor), rows, columns |
 
 The pair places its fingers in units of two that share a drain. Pattern abba puts the
 units in common centroid and needs a multiple of four fingers a side; abab interleaves
@@ -43,6 +44,12 @@ The deep n-well ring is the island that every analog cell of the stage sits in: 
 closed n-well ring with its n-tap on NW, and an inner p-tap ring on B. The probe cell
 DnwProbe puts an nMOS in such an island and a substrate tap ring around it; its LVS
 holds the island's AVSS apart from the substrate's DVSS.
+
+The MiM array places each group point-symmetric about the array's centre, interleaved
+from the centre outwards, inside one ring of dummy units on DUM. Each unit's top plate is
+reached through its own via3 array; top plates leave on met4 spines at the left (TOP1,
+TOP2, ...) and bottom plates on met1 spines at the right (BOT1, ...). A group list that
+cannot be placed in common centroid, such as two groups of odd count, is refused.
 
 A parameter out of range, off the 5 nm grid or of the wrong type raises ValueError
 naming the field, its value and what is allowed.
@@ -90,9 +97,15 @@ prints at its end.
 
 signoff/primitives.toml checks the gallery of sislay/gallery.py: four pairs (an nfet
 and a pfet pair in each pattern, with different fingers and dummies), two mirrors and the
-DNW probe. Its own rows hold each pair's drain and gate capacitance balance
+DNW probe, and the capacitor arrays of both integrators. Its own rows hold each pair's drain and gate capacitance balance
 (benches/pair_balance.sp) and each mirror output's current against its ratio
-(benches/mirror_ratio.sp), on the extracted netlists at every corner, to 2 % or less. The primitives not built yet and
+(benches/mirror_ratio.sp), on the extracted netlists at every corner, to 2 % or less,
+and the integrators' capacitor ratios (benches/mim_ratio.sp) to 1 % or less. Two planted
+faults test the MiM array: a capm spacing under 0.84 um (tests/faults/mim_spacing_cut.patch)
+must fail drc and a unit with its whole via3 array left out (array_via_open) must fail lvs.
+Sign-off catches the second. It cannot register the first, because it names a failing drc
+item by cell and rule while the clean run's item is the cell alone; that stands open as a
+'tool:' row, and tests/test_faults.py finds the cut spacing on a patched copy instead. The primitives not built yet and
 their planted faults are listed as cells and faults whose files do not exist yet, so each
 stands as an open item. signoff/stage1.toml declares the cells of the first stage in the
 same way; none of them is drawn yet.
