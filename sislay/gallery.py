@@ -2,7 +2,7 @@
 # gallery.py              Primitive gallery that sign-off checks
 # ----------------------------------------------------------------------------
 
-from sislay.primitives import CurrentMirror, DiffPair, DnwProbe, MimArray
+from sislay.primitives import CurrentMirror, DiffPair, DnwProbe, MimArray, PnpArray
 
 CELLS = (
     DiffPair("nfet", w_um=2.0, l_um=0.5, fingers=4, dummies=1, pattern="abba"),
@@ -18,4 +18,6 @@ CELLS = (
     MimArray(unit_w_um=5.0, unit_l_um=5.0, groups=(8, 24, 8, 24), rows=8, columns=8),
     # integrator 2: Cs2, Cr2 and Ci2 of each half in 25 fF units
     MimArray(unit_w_um=3.535, unit_l_um=3.535, groups=(6, 4, 12, 6, 4, 12), rows=7, columns=7),
+    PnpArray("W3p40L3p40"),
+    PnpArray("W0p68L0p68"),
 )

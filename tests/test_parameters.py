@@ -6,11 +6,12 @@ from dataclasses import fields, replace
 
 import pytest
 
-from sislay.primitives import CurrentMirror, DiffPair, DnwProbe, DnwRing, GuardRing, MimArray
+from sislay.primitives import (CurrentMirror, DiffPair, DnwProbe, DnwRing, GuardRing, MimArray,
+                               PnpArray)
 
 PRIMITIVES = [DiffPair(), DiffPair("pfet", body="source"), GuardRing(), CurrentMirror(),
               CurrentMirror("pfet", ratios=(1, 1, 3, 8)), DnwRing(), DnwProbe(),
-              MimArray(groups=(2, 2), rows=2, columns=2)]
+              MimArray(groups=(2, 2), rows=2, columns=2), PnpArray(), PnpArray("W0p68L0p68")]
 
 
 def past_limits(item):
@@ -53,7 +54,8 @@ def test_garbled_value_fails(cell, name, value):
 
 
 @pytest.mark.parametrize("cell", [DiffPair(pattern="abab"), DiffPair("pfet", pattern="abab"),
-                                  GuardRing(), CurrentMirror(), DnwRing(), DnwProbe()])
+                                  GuardRing(), CurrentMirror(), DnwRing(), DnwProbe(),
+                                  PnpArray()])
 def test_values_at_the_limits_pass(cell):
     for item in fields(cell):
         meta = item.metadata

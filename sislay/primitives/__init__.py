@@ -7,5 +7,7 @@ from sislay.primitives.dnw import DnwProbe, DnwRing
 from sislay.primitives.guard_ring import GuardRing
 from sislay.primitives.mim import MimArray
 from sislay.primitives.mirror import CurrentMirror
+from sislay.primitives.pnp import PnpArray
 
-__all__ = ["CurrentMirror", "DiffPair", "DnwProbe", "DnwRing", "GuardRing", "MimArray"]
+__all__ = ["CurrentMirror", "DiffPair", "DnwProbe", "DnwRing", "GuardRing", "MimArray",
+           "PnpArray"]

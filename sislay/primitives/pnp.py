@@ -181,7 +181,7 @@ class PnpArray(Cell):
                 buses[net, y] = shapes.rect("met2", left - VIA_REACH, y - BUS // 2,
                                             right + VIA_REACH, y + BUS // 2)
 
-        # guard ring, joined to the collector grid at top and bottom
+        # p-tap guard ring, joined to the collector grid at top and bottom
         ring, inner, ring_top = ring_around(shapes, "nfet")
         for low, high in ((inner.bottom, grid.bottom), (grid.top, inner.top)):
             for layer in ("li1", "met1"):
