@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 
-.PHONY: all install views sizing test pytest signoff pending clean
+.PHONY: all install views sizing arrays test pytest signoff pending clean
 
 # ---- Every view of every drawn cell, in build/ ------------------------------
 
@@ -31,6 +31,14 @@ sizing: doc/sizing.rst
 
 doc/sizing.rst: install modulator/sizing.py modulator/ota.py modulator/loop.py modulator/spectrum.py
 	$(PYTHON) -m modulator.sizing --report $@
+
+# ---- Extracted array figures ----------------------------------------------
+# signoff sim on the gallery's extracted arrays; not part of CI.
+
+arrays: doc/arrays.rst
+
+doc/arrays.rst: all benches/arrays_report.py benches/mim_ratio.sp benches/res_value.sp benches/res_post.py
+	$(PYTHON) benches/arrays_report.py --out $@
 
 # ---- Tests and sign-off, as CI runs them ------------------------------------
 # Both sign-off runs go on even if the tests or the first run fail, and the

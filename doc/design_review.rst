@@ -73,7 +73,11 @@ that covers it.
        (the architecture, section 3.3).
      - The ota bench runs at every corner, and the product of the stage gains from .op
        must agree with gain_db within a factor of 2.
-     - To come with the OTA benches.
+     - Partly exists. The sizing's .ac runs give 99.8 dB or more for both OTAs at every
+       corner, with the CMFB halves loading them (doc/sizing.rst, sections 5 and 7), and
+       the hand gain agrees within 6 dB (tests/test_sizing.py). Each half keeps 1.047 MOhm
+       at ff_hot with the body's temperature coefficient (S6). The ota bench on the
+       extracted OTA comes with the OTA layout.
    * - DR4
      - Deep n-well extraction split the AVSS p-well
      - Magic extracts each p-well island inside a DNW as a separate node, so an nMOS
@@ -254,6 +258,40 @@ stands as stated.
        to 17.2 ns. The design keeps the loop's 0.9 dB margin and states it.
      - doc/sizing.rst, sections 2 and 10; DR10.
      - Stands. Peak SNDR 60.9 dB or more in the loop model.
+
+   * - S4
+     - PNP collector in a deep n-well
+     - The architecture (section 2.3) lets the PNP's collector be the p-well or the
+       substrate. Inside a deep n-well the base n-well would join the DNW, so only the
+       substrate can be the collector, and the substrate is DVSS (section 2.5).
+     - Medium
+     - The pnp_05v5 array sits on the substrate with its collector on the guard ring's
+       net; the monitor of the second release must take its collector on DVSS.
+     - sislay/primitives/pnp.py; LVS of both gallery arrays.
+     - Stands, for the monitor's design.
+   * - S5
+     - PNP mismatch overstated by m
+     - The kit scales the PNP's mismatch by 1/sqrt(mult), and an instance multiplier m
+       does not set mult, so a mismatch run of the eight (m = 8) would overstate their
+       spread by about sqrt(8).
+     - Low
+     - None yet: no mismatch run of the PNP exists. The monitor's bench must set mult or
+       draw the eight as separate devices.
+     - None yet.
+     - Stands, for the monitor's bench.
+
+   * - S6
+     - Temperature coefficient missing from simulations of xhigh_po
+     - ngspice leaves the body's temperature coefficient out of the kit's xhigh_po model,
+       because the body's value depends on its own voltage, so every corner bench reads
+       the CMFB half near 1.31 MOhm at ff_hot. With the model's coefficients it is
+       1.045 MOhm, 4.5 % over the 1 MOhm that the architecture (section 3.3) requires.
+     - Medium
+     - benches/res_post.py applies the model's body coefficients after each run, and the
+       gallery's row cmfb_half holds the corrected value to 1 MOhm or more.
+     - tests/test_res_post.py against a hand value and a plain ngspice resistor;
+       doc/arrays.rst, section 3.
+     - Exists.
 
 ----------------------------
 3 Cases of the second review

@@ -11,6 +11,7 @@ from modulator import spice
 from modulator.loop import Integrator, Loop, peak_sndr
 from modulator.ota import CM_RES_L_UM, CM_RES_W_UM, NETLIST, Ota
 from sislay.primitives import MimArray
+from sislay.tech import XHIGH_SHEET, xhigh_body_factor
 from sislay.cell import Checked, count, number
 
 BOLTZMANN = 1.380649e-23
@@ -692,8 +693,13 @@ def cm_resistor_deck() -> str:
 
 
 def cm_resistance_mohm() -> dict:
-    return {corner.name: spice.run(cm_resistor_deck(), corner, ["resistance_mohm"])["resistance_mohm"]
-            for corner in spice.corners()}
+    """Each corner's (simulated, with the body's temperature coefficient) value."""
+    values = {}
+    for corner in spice.corners():
+        simulated = spice.run(cm_resistor_deck(), corner, ["resistance_mohm"])["resistance_mohm"]
+        factor = xhigh_body_factor(corner.temp, XHIGH_SHEET[corner.res])
+        values[corner.name] = (simulated, simulated * factor)
+    return values
 
 
 # ---- Report ----------------------------------------------------------------
@@ -886,9 +892,13 @@ def report(study_: Study, loops: LoopStudy, resistance: dict) -> str:
             "the peak SQNR in the table; its record-to-record scatter is about 0.5 dB, so the",
             "loop alone loses nothing measurable above 30 dB. The specification's 70 dB and the",
             "paper's 80 dB for the cascade (section 2.3.3) set the target. Each CMFB half",
-            "loads the outputs; its value at every corner is in the second table.", ""]
+            "loads the outputs; its value at every corner is in the second table, as ngspice",
+            "simulates it and with the body's temperature coefficient, which ngspice leaves",
+            "out of the kit's model. The half must keep 1 MOhm (the architecture, 3.3).", ""]
     out += table(["OTA gain (dB)", "peak SQNR (dB)"], [[gain, f"{peak:.1f}"] for gain, peak in loops.gain_sweep])
-    out += table(["corner", "CMFB half (MOhm)"], [[name, f"{value:.2f}"] for name, value in resistance.items()])
+    out += table(["corner", "CMFB half, simulated (MOhm)", "with the body's tc (MOhm)"],
+                 [[name, f"{simulated:.3f}", f"{corrected:.3f}"]
+                  for name, (simulated, corrected) in resistance.items()])
 
     out += section(8, "Devices")
     out += ["The ota1 devices are listed below with their current and gm/Id at three corners",

@@ -37,8 +37,9 @@ def count(default, low, high, key=""):
                                             "key": key})
 
 
-def choice(default, options):
-    return field(default=default, metadata={"kind": "choice", "options": tuple(options)})
+def choice(default, options, key=""):
+    return field(default=default, metadata={"kind": "choice", "options": tuple(options),
+                                            "key": key})
 
 
 def ratios(default, low, high, longest, key="r"):

@@ -2,7 +2,7 @@
 # gallery.py              Primitive gallery that sign-off checks
 # ----------------------------------------------------------------------------
 
-from sislay.primitives import CurrentMirror, DiffPair, DnwProbe, MimArray, PnpArray
+from sislay.primitives import CurrentMirror, DiffPair, DnwProbe, MimArray, PnpArray, ResArray
 
 CELLS = (
     DiffPair("nfet", w_um=2.0, l_um=0.5, fingers=4, dummies=1, pattern="abba"),
@@ -18,6 +18,9 @@ CELLS = (
     MimArray(unit_w_um=5.0, unit_l_um=5.0, groups=(8, 24, 8, 24), rows=8, columns=8),
     # integrator 2: Cs2, Cr2 and Ci2 of each half in 25 fF units
     MimArray(unit_w_um=3.535, unit_l_um=3.535, groups=(6, 4, 12, 6, 4, 12), rows=7, columns=7),
+    # ota1's CMFB half: 10 segments of 21 um in series
+    ResArray(width_um=0.35, length_um=21.0, groups=(10,), connection="series", dummies=1),
+    ResArray(width_um=1.41, length_um=10.0, groups=(4, 4), connection="parallel", dummies=2),
     PnpArray("W3p40L3p40"),
     PnpArray("W0p68L0p68"),
 )

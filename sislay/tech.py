@@ -49,6 +49,7 @@ LAYERS = {
     "met4.pin":   (71, 16),
     "capm":       (89, 44),
     "poly.res":   (66, 13),     # poly resistor marker
+    "urpm":       (79, 20),     # 2 kOhm/sq implant of the xhigh_po body; rpm (86/20) is high_po
     "pnp":        (82, 44),     # PNP identification
     "boundary":   (235, 4),
 }
@@ -153,6 +154,17 @@ RULES = {
     "capm_enc_via3":         Rule(0.14, "capm.4", "klayout"),
     "capm_via3_space":       Rule(0.14, "capm.5", "klayout"),
     "capm_m3_space":         Rule(1.34, "capm.11", "magic"),
+    # xhigh_po resistor; rpm.3 to rpm.5 are written for rpm, and Magic draws urpm,
+    # npc and psdm around an xhigh_po body to the same figures
+    "res_space":             Rule(0.48, "poly.9", "klayout"),
+    "res_contact_width":     Rule(0.35, "licon.1b + 2 * li.5", "magic"),
+    "res_head_extension":    Rule(2.16, "licon.1c + li.5", "magic"),
+    "res_licon_width":       Rule(0.19, "licon.1b/c", "klayout"),
+    "res_licon_space":       Rule(0.35, "licon.2b", "klayout"),
+    "urpm_width":            Rule(1.27, "urpm.1a", "klayout"),
+    "urpm_enc_res":          Rule(0.2, "rpm.3", "klayout"),
+    "psdm_enc_res":          Rule(0.11, "rpm.4", "klayout"),
+    "npc_enc_res":           Rule(0.095, "rpm.5", "klayout"),
 }
 
 
@@ -171,3 +183,19 @@ MOS_MODELS = {
 # Gate sizes that the kit's 1.8 V models bin (W per finger, L)
 MOS_W_UM = (0.42, 100.0)
 MOS_L_UM = (0.15, 20.0)
+
+
+# ---- Resistor model --------------------------------------------------------
+
+XHIGH_SHEET = {"typical": 2000.0, "high": 2300.0, "low": 1700.0}   # Ohm/sq at each level
+
+
+def xhigh_body_factor(temp_c: float, sheet: float) -> float:
+    """Temperature factor of the xhigh_po body in the kit's model, about 25 C.
+
+    tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6. ngspice drops them because the
+    body's value depends on its own voltage.
+    """
+    tc1 = -1.47e-3 - 5e-7 * sheet
+    delta = temp_c - 25.0
+    return 1 + tc1 * delta + 2.7e-6 * delta ** 2

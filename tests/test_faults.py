@@ -40,7 +40,7 @@ def capm_spacing_faults(path: Path) -> int:
 @pytest.mark.parametrize("patch, faults", [("", 0), ("mim_spacing_cut.patch", 1)],
                          ids=["clean", "mim_spacing_cut"])
 def test_capm_spacing_of_the_array(tmp_path, patch, faults):
-    """Stand-in for sign-off, which cannot tell this drc fault from a pass (signoff/pending)."""
+    """The patch cuts the capm spacing under capm.2a; the clean copy keeps it."""
     found = capm_spacing_faults(build_copy(tmp_path, patch))
     assert (found > 0) == bool(faults)
 

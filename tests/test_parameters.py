@@ -7,11 +7,12 @@ from dataclasses import fields, replace
 import pytest
 
 from sislay.primitives import (CurrentMirror, DiffPair, DnwProbe, DnwRing, GuardRing, MimArray,
-                               PnpArray)
+                               PnpArray, ResArray)
 
 PRIMITIVES = [DiffPair(), DiffPair("pfet", body="source"), GuardRing(), CurrentMirror(),
               CurrentMirror("pfet", ratios=(1, 1, 3, 8)), DnwRing(), DnwProbe(),
-              MimArray(groups=(2, 2), rows=2, columns=2), PnpArray(), PnpArray("W0p68L0p68")]
+              MimArray(groups=(2, 2), rows=2, columns=2), PnpArray(), PnpArray("W0p68L0p68"),
+              ResArray(), ResArray(width_um=1.41, groups=(4, 4), connection="parallel")]
 
 
 def past_limits(item):

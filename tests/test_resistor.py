@@ -9,8 +9,7 @@ import pytest
 
 from modulator import spice
 from sislay import tech
-from sislay.primitives.resistor import RES_RULES, WIDTHS_UM, ResArray
-from test_tech import klayout_values, magic_values
+from sislay.primitives.resistor import WIDTHS_UM, ResArray
 from test_views import gds_labels, lef_pins, subckt_ports
 
 CELLS = [
@@ -65,14 +64,6 @@ def test_name_follows_the_parameters():
     assert ResArray(groups=(10, 10)).name != ResArray(groups=(20,)).name
 
 
-@pytest.mark.parametrize("key", sorted(RES_RULES))
-def test_rule_matches_its_deck(key):
-    rule = RES_RULES[key]
-    values = klayout_values(rule.name) if rule.deck == "klayout" else magic_values(rule.name)
-    assert any(abs(value - rule.value_um) < 1e-9 for value in values), \
-        f"{key}: {rule.value_um} um, the {rule.deck} deck gives {sorted(values)} for {rule.name}"
-
-
 # ---- Schematic -------------------------------------------------------------
 
 
@@ -119,7 +110,7 @@ def test_ports_agree_in_every_view(built, cell):
 
 @pytest.mark.parametrize("cell", CELLS, ids=lambda cell: cell.name)
 def test_drawn_bodies_are_the_schematic_size(built, cell):
-    """Sign-off's LVS leaves resistor bodies uncompared, so the drawn size is checked here."""
+    """Every body under poly.res has the schematic's W and L, with no Magic run."""
     layout = kdb.Layout()
     layout.read(str(built / "gds" / f"{cell.name}.gds"))
     top = layout.cell(cell.name)
@@ -137,8 +128,8 @@ def test_drawn_bodies_are_the_schematic_size(built, cell):
 def hand_ohms(cell: ResArray) -> list:
     """Each group's resistance by the kit model's formula at tt.
 
-    ngspice applies the head's temperature coefficient but not the body's,
-    whose resistance is a voltage-dependent expression, so both are left out.
+    ngspice applies the head's temperature coefficient but not the body's, so
+    the hand value leaves both out.
     """
     rs = 2000.0
     width = cell.width_um - 0.056 - 0.0672 * max(0.69 - cell.width_um, 0)

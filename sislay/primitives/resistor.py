@@ -2,7 +2,7 @@
 # resistor.py             res_xhigh_po segment array in a p-tap ring
 # ----------------------------------------------------------------------------
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as kdb
 
@@ -10,34 +10,7 @@ from sislay import tech
 from sislay.cell import Cell, Port, choice, count, length_um, ratios, tag
 from sislay.geometry import Shapes, cut_array, cut_positions
 from sislay.primitives.guard_ring import RING_CLEAR, RING_WIDTH, GuardRing
-from sislay.tech import Rule, nm, rule
-
-# ---- Layers and rules of the resistor --------------------------------------
-
-# The 2 kOhm/sq implant; the kit's Magic and KLayout decks both read an
-# xhigh_po body from urpm, while rpm (86, 20) marks the 300 Ohm/sq high_po.
-# Registered here because tech.LAYERS has no urpm yet.
-URPM = (79, 20)
-tech.LAYERS.setdefault("urpm", URPM)
-
-# rpm.3 to rpm.5 are written for rpm; Magic draws urpm, npc and psdm around an
-# xhigh_po body to the same figures, so they are used for urpm here.
-RES_RULES = {
-    "res_space":           Rule(0.48, "poly.9", "klayout"),
-    "res_contact_width":   Rule(0.35, "licon.1b + 2 * li.5", "magic"),
-    "res_head_extension":  Rule(2.16, "licon.1c + li.5", "magic"),
-    "res_licon_width":     Rule(0.19, "licon.1b/c", "klayout"),
-    "res_licon_space":     Rule(0.35, "licon.2b", "klayout"),
-    "urpm_width":          Rule(1.27, "urpm.1a", "klayout"),
-    "urpm_enc_res":        Rule(0.2, "rpm.3", "klayout"),
-    "psdm_enc_res":        Rule(0.11, "rpm.4", "klayout"),
-    "npc_enc_res":         Rule(0.095, "rpm.5", "klayout"),
-}
-
-
-def res_rule(key: str) -> int:
-    return RES_RULES[key].nm
-
+from sislay.tech import nm, rule
 
 WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
 MODEL = "sky130_fd_pr__res_xhigh_po"
@@ -50,7 +23,7 @@ LI_ENC = rule("li_enc_licon_one")
 # Magic's contact region starts 0.08 um inside the poly.res marker, so a head
 # that runs 2.08 um past the marker meets the 2.16 um extension exactly.
 MARKER_OVERLAP = 80
-HEAD = res_rule("res_head_extension") - MARKER_OVERLAP
+HEAD = rule("res_head_extension") - MARKER_OVERLAP
 SLOT_SPACE = 520            # the spacing Magic writes for xpc slots, above licon.2b
 POLY_CLEAR = 600            # resistor poly to the ring's tap, above poly.9
 TRACK_GAP = 400             # head end to the first bus track
@@ -62,13 +35,13 @@ BUS_PITCH = BUS + rule("m2_space")
 VIA_ENC = rule("m1_enc_via_one")
 
 assert HEAD >= LICON_LENGTH + LI_ENC
-assert SLOT_SPACE >= res_rule("res_licon_space")
-assert POLY_CLEAR >= res_rule("res_space")
-assert POLY_CLEAR >= res_rule("psdm_enc_res")
-assert NPC_ENC >= res_rule("npc_enc_res")
-assert nm(WIDTHS_UM[0]) >= res_rule("res_contact_width")
-assert 3 * nm(WIDTHS_UM[0]) + 2 * res_rule("res_space") + 2 * res_rule("urpm_enc_res") \
-    >= res_rule("urpm_width")
+assert SLOT_SPACE >= rule("res_licon_space")
+assert POLY_CLEAR >= rule("res_space")
+assert POLY_CLEAR >= rule("psdm_enc_res")
+assert NPC_ENC >= rule("npc_enc_res")
+assert nm(WIDTHS_UM[0]) >= rule("res_contact_width")
+assert 3 * nm(WIDTHS_UM[0]) + 2 * rule("res_space") + 2 * rule("urpm_enc_res") \
+    >= rule("urpm_width")
 
 
 @dataclass(frozen=True)
@@ -81,8 +54,7 @@ class ResArray(Cell):
     """
 
     prefix = "resarray"
-    width_um: float = field(default=0.35, metadata={"kind": "choice", "options": WIDTHS_UM,
-                                                    "key": "w"})
+    width_um: float = choice(0.35, WIDTHS_UM, key="w")
     length_um: float = length_um(21.0, 1.0, 100.0, key="l")
     groups: tuple = ratios((10,), 1, 32, 8, key="g")
     connection: str = choice("series", ("series", "parallel"))
@@ -142,8 +114,8 @@ class ResArray(Cell):
     def draw(self):
         shapes = Shapes()
         width, length = nm(self.width_um), nm(self.length_um)
-        pitch = width + res_rule("res_space")
-        licon = res_rule("res_licon_width")
+        pitch = width + rule("res_space")
+        licon = rule("res_licon_width")
         columns = self.columns()
 
         # segments: body under poly.res, a contacted head at each end
@@ -164,7 +136,7 @@ class ResArray(Cell):
         # implants over the whole row
         row = shapes.bbox(["poly"])
         shapes.add("npc", row.enlarged(NPC_ENC, NPC_ENC))
-        urpm = res_rule("urpm_enc_res")
+        urpm = rule("urpm_enc_res")
         shapes.add("urpm", row.enlarged(urpm, urpm))
 
         # links of each series meander, and the heads that end a group

@@ -9,7 +9,8 @@ corners, mismatch and extraction.
 
 ## 1 Primitives
 
-The primitives drawn so far are listed below. Each is drawn inside its own guard ring.
+The primitives of the first release are listed below. Each is drawn inside its own guard
+ring.
 
 | primitive | class | parameters |
 |---|---|---|
@@ -18,6 +19,8 @@ The primitives drawn so far are listed below. Each is drawn inside its own guard
 | guard ring | `sislay.primitives.GuardRing` | kind (ptap, ntap), inner_w_um, inner_h_um, width_um |
 | deep n-well ring | `sislay.primitives.DnwRing` | inner_w_um, inner_h_um |
 | cap_mim_m3_1 unit array | `sislay.primitives.MimArray` | unit_w_um, unit_l_um, groups (units of each capacitor), rows, columns |
+| res_xhigh_po segment array | `sislay.primitives.ResArray` | width_um (0.35, 0.69, 1.41, 2.85, 5.73), length_um, groups (segments of each), connection (series, parallel), dummies per end |
+| pnp_05v5 array | `sislay.primitives.PnpArray` | emitter (W3p40L3p40, W0p68L0p68), ratio (8) |
 
 The pair places its fingers in units of two that share a drain. Pattern abba puts the
 units in common centroid and needs a multiple of four fingers a side; abab interleaves
@@ -50,6 +53,12 @@ from the centre outwards, inside one ring of dummy units on DUM. Each unit's top
 reached through its own via3 array; top plates leave on met4 spines at the left (TOP1,
 TOP2, ...) and bottom plates on met1 spines at the right (BOT1, ...). A group list that
 cannot be placed in common centroid, such as two groups of odd count, is refused.
+
+The resistor array stands its segments side by side with dummy segments at both ends;
+a series group is a meander linked on met1, and each group's ends come out on met2 (A1,
+B1, ...). The PNP array is nine units in a 3 x 3 grid, drawn to the geometry that the
+kit's models name: Q1 at the centre on E1 and the eight around it on E8, a common base
+B, and the collector on the substrate and the guard ring (C).
 
 A parameter out of range, off the 5 nm grid or of the wrong type raises ValueError
 naming the field, its value and what is allowed.
@@ -97,18 +106,22 @@ prints at its end.
 
 signoff/primitives.toml checks the gallery of sislay/gallery.py: four pairs (an nfet
 and a pfet pair in each pattern, with different fingers and dummies), two mirrors and the
-DNW probe, and the capacitor arrays of both integrators. Its own rows hold each pair's drain and gate capacitance balance
+DNW probe, the capacitor arrays of both integrators, two resistor arrays (one is ota1's
+CMFB half) and two PNP arrays. Its own rows hold each pair's drain and gate capacitance balance
 (benches/pair_balance.sp) and each mirror output's current against its ratio
 (benches/mirror_ratio.sp), on the extracted netlists at every corner, to 2 % or less,
-and the integrators' capacitor ratios (benches/mim_ratio.sp) to 1 % or less. Two planted
+and the integrators' capacitor ratios (benches/mim_ratio.sp) to 1 % or less, and the
+CMFB half to 1 MOhm or more at every corner (benches/res_value.sp with res_post.py, which
+adds the body's temperature coefficient that ngspice leaves out of the kit's model).
+`make arrays` writes the extracted array figures into doc/arrays.rst. Two planted
 faults test the MiM array: a capm spacing under 0.84 um (tests/faults/mim_spacing_cut.patch)
-must fail drc and a unit with its whole via3 array left out (array_via_open) must fail lvs.
-Sign-off catches the second. It cannot register the first, because it names a failing drc
-item by cell and rule while the clean run's item is the cell alone; that stands open as a
-'tool:' row, and tests/test_faults.py finds the cut spacing on a patched copy instead. The primitives not built yet and
-their planted faults are listed as cells and faults whose files do not exist yet, so each
-stands as an open item. signoff/stage1.toml declares the cells of the first stage in the
-same way; none of them is drawn yet.
+must fail drc and a unit with its whole via3 array left out (array_via_open) must fail lvs;
+sign-off catches both. tests/test_faults.py also builds a patched copy and finds the cut
+spacing with klayout.db, and holds every patch to its opening statement.
+
+signoff/stage1.toml declares the cells of the first stage at the paths where the build
+will write them, and its faults with the patches they will use; none of them is drawn
+yet, so each cell and fault fails by name and stands as an open item in signoff/pending.
 
 One case of the project's own tests is a listed miss, kept in as an expected failure:
 the 2^15-sample SNDR of the ideal loop misses the 2^18-sample reference by more than
