@@ -139,6 +139,25 @@ def mos_row(shapes: Shapes, device: str, w: int, l: int, gates: list, strips: li
     return Row(strip_x, gate_x, head_y, strip_metal, head_li, diff)
 
 
+def tie_heads(shapes: Shapes, row: Row, net: str):
+    """Join each poly head of net to the strips on both sides of it on met1.
+
+    Dummies tied this way have gate, drain and source on one net.
+    """
+    mcon = rule("mcon_size")
+    enclosure = rule("m1_enc_mcon_one")
+    for head_net, _, box in row.head_li:
+        if head_net != net:
+            continue
+        centre = box.center()
+        first = max(x for x in row.strip_x if x < box.left)
+        last = min(x for x in row.strip_x if x > box.right)
+        shapes.rect("mcon", centre.x - mcon // 2, centre.y - mcon // 2,
+                    centre.x + mcon // 2, centre.y + mcon // 2)
+        shapes.rect("met1", first - STRIP_METAL // 2, centre.y - mcon // 2 - enclosure,
+                    last + STRIP_METAL // 2, centre.y + mcon // 2 + enclosure)
+
+
 # ---- Tap strips ------------------------------------------------------------
 
 TAP_WIDTH = rule("licon_size") + 2 * rule("tap_enc_licon_one")

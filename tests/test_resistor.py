@@ -10,7 +10,6 @@ import pytest
 from modulator import spice
 from sislay import tech
 from sislay.primitives.resistor import WIDTHS_UM, ResArray
-from test_views import gds_labels, lef_pins, subckt_ports
 
 CELLS = [
     ResArray(width_um=0.35, length_um=21.0, groups=(10,), connection="series", dummies=1),
@@ -91,21 +90,6 @@ def built(tmp_path_factory):
     for cell in CELLS:
         cell.write(folder)
     return folder
-
-
-@pytest.mark.parametrize("cell", CELLS, ids=lambda cell: cell.name)
-def test_ports_agree_in_every_view(built, cell):
-    ports = list(cell.ports())
-    spice_text = (built / "spice" / f"{cell.name}.spice").read_text()
-    assert subckt_ports(spice_text, cell.name) == ports
-
-    pins = lef_pins((built / "lef" / f"{cell.name}.lef").read_text())
-    assert [name for name, _, _ in pins] == ports
-
-    labels = gds_labels(built / "gds" / f"{cell.name}.gds", cell.name)
-    assert sorted(text for text, _, _ in labels) == sorted(ports)
-    for text, metal, on_metal in labels:
-        assert on_metal, f"label {text} is not on {metal}"
 
 
 @pytest.mark.parametrize("cell", CELLS, ids=lambda cell: cell.name)

@@ -8,7 +8,7 @@ import klayout.db as kdb
 
 from sislay import tech
 from sislay.cell import Cell, Port, choice, count, length_um
-from sislay.devices import STRIP_METAL, Gate, mos_row
+from sislay.devices import Gate, mos_row, tie_heads
 from sislay.geometry import Shapes, via_pad, via_stack
 from sislay.primitives.guard_ring import RING_WIDTH, ring_around
 from sislay.tech import nm
@@ -134,18 +134,7 @@ class DiffPair(Cell):
                 via_stack(shapes, "li1", "met2", x, bus_y[net], vertical=("met1",))
 
         # dummy heads tied to the source strips beside them
-        mcon = tech.RULES["mcon_size"].nm
-        for net, side, box in row.head_li:
-            if net != "S":
-                continue
-            centre = box.center()
-            first = max(x for x in row.strip_x if x < box.left)
-            last = min(x for x in row.strip_x if x > box.right)
-            shapes.rect("mcon", centre.x - mcon // 2, centre.y - mcon // 2,
-                        centre.x + mcon // 2, centre.y + mcon // 2)
-            enclosure = tech.RULES["m1_enc_mcon_one"].nm
-            shapes.rect("met1", first - STRIP_METAL // 2, centre.y - mcon // 2 - enclosure,
-                        last + STRIP_METAL // 2, centre.y + mcon // 2 + enclosure)
+        tie_heads(shapes, row, "S")
 
         # guard ring around everything drawn so far
         ring, inner, ring_top = ring_around(shapes, self.device)

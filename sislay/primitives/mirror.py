@@ -8,7 +8,7 @@ import klayout.db as kdb
 
 from sislay import tech
 from sislay.cell import Cell, Port, choice, count, length_um, ratios
-from sislay.devices import STRIP, STRIP_METAL, Gate, mos_row
+from sislay.devices import STRIP, STRIP_METAL, Gate, mos_row, tie_heads
 from sislay.geometry import Shapes, via_pad, via_stack
 from sislay.primitives.guard_ring import ring_around
 
@@ -187,18 +187,7 @@ class CurrentMirror(Cell):
         spans.setdefault(cg_y, []).extend(cg_taps)
 
         # dummy heads tied to the source strips beside them
-        mcon = tech.RULES["mcon_size"].nm
-        enclosure = tech.RULES["m1_enc_mcon_one"].nm
-        for net, side, box in row.head_li:
-            if net != "S":
-                continue
-            centre = box.center()
-            first = max(x for x in row.strip_x if x < box.left)
-            last = min(x for x in row.strip_x if x > box.right)
-            shapes.rect("mcon", centre.x - mcon // 2, centre.y - mcon // 2,
-                        centre.x + mcon // 2, centre.y + mcon // 2)
-            shapes.rect("met1", first - STRIP_METAL // 2, centre.y - mcon // 2 - enclosure,
-                        last + STRIP_METAL // 2, centre.y + mcon // 2 + enclosure)
+        tie_heads(shapes, row, "S")
 
         # tracks and buses on met2, jumpers at the right
         left = min(row.strip_metal[0].left, min(box.left for _, _, _, metals, _, _ in islands

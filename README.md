@@ -130,17 +130,19 @@ the 2^15-sample SNDR of the ideal loop misses the 2^18-sample reference by more 
 
 ## 6 CI time
 
-.ci/run installs what it uses, builds every view, runs `make test` and prints the open
-items, with the time of each step. The figures below come from two runs of
-`CI=true HOME=$(mktemp -d) bash .ci/run` on clean clones of commit 4c48276, one on all 8
-cores of the development machine and one under `taskset -c 0,1`. Most of the pytest time
-is the ngspice runs of the bench test, which load the kit's models one after another.
+.ci/run installs what it uses, builds every view, runs `make test` (pytest, the guard
+check and both sign-off runs) and prints the open items, with the time of each step. The
+figures below come from two runs of `CI=true HOME=$(mktemp -d) bash .ci/run` on clean
+clones of commit 114b0e3, one on all 8 cores of the development machine and one under
+`taskset -c 0,1`. Most of the pytest time is ngspice: the bench tests on the schematics,
+the sizing tests and the fault builds run one after another.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
-| install | 5 s | 4 s |
-| build every view | under 1 s | under 1 s |
-| pytest | 25 s | 23 s |
-| signoff primitives | 4 s | 3 s |
+| install | 6 s | 4 s |
+| build every view | 1 s | 1 s |
+| pytest | 78 s | 73 s |
+| guard check | under 1 s | under 1 s |
+| signoff primitives | 13 s | 19 s |
 | signoff stage1 | 1 s | 1 s |
-| whole run | 36 s | 32 s |
+| whole run | 100 s | 99 s |
