@@ -2,7 +2,8 @@
 # gallery.py              Primitive gallery that sign-off checks
 # ----------------------------------------------------------------------------
 
-from sislay.primitives import CurrentMirror, DiffPair, DnwProbe, MimArray, PnpArray, ResArray
+from sislay.primitives import (CurrentMirror, DiffPair, DnwProbe, MimArray, PnpArray, PolyRes,
+                               ResArray)
 
 CELLS = (
     DiffPair("nfet", w_um=2.0, l_um=0.5, fingers=4, dummies=1, pattern="abba"),
@@ -21,6 +22,10 @@ CELLS = (
     # ota1's CMFB half: 10 segments of 21 um in series
     ResArray(width_um=0.35, length_um=21.0, groups=(10,), connection="series", dummies=1),
     ResArray(width_um=1.41, length_um=10.0, groups=(4, 4), connection="parallel", dummies=2),
+    # ota1's source resistor, W=1 L=4, as one segment
+    PolyRes(width_um=1.0, length_um=4.0, groups=(1,), connection="series", dummies=1),
+    # two matched series groups of three segments
+    PolyRes(width_um=1.0, length_um=7.0, groups=(3, 3), connection="series", dummies=2),
     PnpArray("W3p40L3p40"),
     PnpArray("W0p68L0p68"),
 )

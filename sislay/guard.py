@@ -11,7 +11,7 @@ import klayout.db as kdb
 
 from sislay import tech
 
-PRIMITIVE_PREFIXES = ("diffpair_", "currentmirror_", "mimarray_", "resarray_", "pnparray_",
+PRIMITIVE_PREFIXES = ("diffpair_", "currentmirror_", "mimarray_", "resarray_", "polyres_", "pnparray_",
                       "dnwprobe_")
 
 LAYERS = tech.LAYERS

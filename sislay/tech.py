@@ -165,6 +165,9 @@ RULES = {
     "urpm_enc_res":          Rule(0.2, "rpm.3", "klayout"),
     "psdm_enc_res":          Rule(0.11, "rpm.4", "klayout"),
     "npc_enc_res":           Rule(0.095, "rpm.5", "klayout"),
+    # res_generic_po: plain poly under poly.res, read by Magic as mrp1; poly.9
+    # (res_space) holds for it too
+    "polyres_width":         Rule(0.33, "poly.3", "magic"),
 }
 
 

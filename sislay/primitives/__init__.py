@@ -8,7 +8,8 @@ from sislay.primitives.guard_ring import GuardRing
 from sislay.primitives.mim import MimArray
 from sislay.primitives.mirror import CurrentMirror
 from sislay.primitives.pnp import PnpArray
+from sislay.primitives.polyres import PolyRes
 from sislay.primitives.resistor import ResArray
 
 __all__ = ["CurrentMirror", "DiffPair", "DnwProbe", "DnwRing", "GuardRing", "MimArray",
-           "PnpArray", "ResArray"]
+           "PnpArray", "PolyRes", "ResArray"]

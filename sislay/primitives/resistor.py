@@ -44,33 +44,28 @@ assert 3 * nm(WIDTHS_UM[0]) + 2 * rule("res_space") + 2 * rule("urpm_enc_res") \
     >= rule("urpm_width")
 
 
-@dataclass(frozen=True)
-class ResArray(Cell):
-    """res_xhigh_po segments side by side, joined into groups.
+# ---- Segment row -----------------------------------------------------------
 
-    Each group's segments are in series (a meander through alternate heads)
-    or in parallel. Dummy segments at both ends of the row have both heads
-    and their body on B, the ring.
+
+@dataclass(frozen=True)
+class SegmentRow(Cell):
+    """Poly resistor segments side by side in a p-tap ring, joined into groups.
+
+    A subclass has the fields width_um, length_um, groups, connection and
+    dummies, and draws one segment with its two heads. Each group's segments
+    are in series (a meander through alternate heads) or in parallel. Dummy
+    segments at both ends of the row have both heads on B, the ring.
     """
 
-    prefix = "resarray"
-    width_um: float = choice(0.35, WIDTHS_UM, key="w")
-    length_um: float = length_um(21.0, 1.0, 100.0, key="l")
-    groups: tuple = ratios((10,), 1, 32, 8, key="g")
-    connection: str = choice("series", ("series", "parallel"))
-    dummies: int = count(1, 1, 4, key="d")
+    head_length = HEAD          # poly and met1 past the body at each end
 
     def check(self):
         total = sum(self.groups)
         if total > MOST_SEGMENTS:
-            raise ValueError(f"ResArray.groups = {self.groups!r}: {total} segments, "
+            raise ValueError(f"{type(self).__name__}.groups = {self.groups!r}: {total} segments, "
                              f"at most {MOST_SEGMENTS} in one row")
 
     # ---- Schematic ---------------------------------------------------------
-
-    @property
-    def model(self) -> str:
-        return f"{MODEL}_{tag(self.width_um)}"
 
     def ends(self) -> list:
         return [(f"A{index}", f"B{index}") for index in range(1, len(self.groups) + 1)]
@@ -78,9 +73,9 @@ class ResArray(Cell):
     def ports(self):
         return (*[name for pair in self.ends() for name in pair], "B")
 
-    def devices(self):
-        size = f"L={self.length_um:g}"
-        lines = []
+    def segment_nets(self) -> list:
+        """(instance, first end, second end) of every segment, dummies last."""
+        nets = []
         for index, (segments, (head, tail)) in enumerate(zip(self.groups, self.ends()), 1):
             for segment in range(1, segments + 1):
                 if self.connection == "parallel":
@@ -88,10 +83,10 @@ class ResArray(Cell):
                 else:
                     first = head if segment == 1 else f"N{index}_{segment - 1}"
                     second = tail if segment == segments else f"N{index}_{segment}"
-                lines.append(f"XR{index}_{segment} {first} {second} B {self.model} {size}")
+                nets.append((f"XR{index}_{segment}", first, second))
         for dummy in range(1, 2 * self.dummies + 1):
-            lines.append(f"XDUMMY{dummy} B B B {self.model} {size}")
-        return lines
+            nets.append((f"XDUMMY{dummy}", "B", "B"))
+        return nets
 
     # ---- Layout ------------------------------------------------------------
 
@@ -111,33 +106,27 @@ class ResArray(Cell):
         return {entry: "A" if segment == 0 else "previous",
                 leave: "B" if segment == segments - 1 else "next"}
 
+    def draw_segment(self, shapes: Shapes, left: int) -> dict:
+        """One segment with its body's lower left corner at left, 0; returns
+        the met1 box of each head ("bottom", "top")."""
+        raise NotImplementedError
+
+    def implants(self, shapes: Shapes, row: kdb.Box, inner: kdb.Box):
+        """Implants and markers over the row's poly (row) or the ring's inside."""
+        raise NotImplementedError
+
     def draw(self):
         shapes = Shapes()
         width, length = nm(self.width_um), nm(self.length_um)
         pitch = width + rule("res_space")
-        licon = rule("res_licon_width")
         columns = self.columns()
 
-        # segments: body under poly.res, a contacted head at each end
+        # segments side by side
         heads = {}
         for position in range(len(columns)):
-            left = position * pitch
-            shapes.rect("poly", left, -HEAD, left + width, length + HEAD)
-            shapes.rect("poly.res", left, 0, left + width, length)
-            for side, start in (("bottom", -LICON_LENGTH), ("top", length)):
-                for x in cut_positions(left + LI_ENC, left + width - LI_ENC, licon, SLOT_SPACE):
-                    shapes.rect("licon", x, start, x + licon, start + LICON_LENGTH)
-                li = shapes.rect("li1", left, start - LI_ENC, left + width,
-                                 start + LICON_LENGTH + LI_ENC)
-                cut_array(shapes, "mcon", li, rule("mcon_size"), rule("mcon_space"),
-                          MCON_ENC, MCON_ENC)
-                heads[position, side] = shapes.add("met1", li)
-
-        # implants over the whole row
+            for side, box in self.draw_segment(shapes, position * pitch).items():
+                heads[position, side] = box
         row = shapes.bbox(["poly"])
-        shapes.add("npc", row.enlarged(NPC_ENC, NPC_ENC))
-        urpm = rule("urpm_enc_res")
-        shapes.add("urpm", row.enlarged(urpm, urpm))
 
         # links of each series meander, and the heads that end a group
         ends = {}
@@ -157,7 +146,8 @@ class ResArray(Cell):
             names = sorted({name for (_, at), name in ends.items() if at == side},
                            key=self.ports().index)
             for order, name in enumerate(names):
-                track_y[name] = base + sign * (HEAD + TRACK_GAP + BUS // 2 + order * BUS_PITCH)
+                track_y[name] = base + sign * (self.head_length + TRACK_GAP + BUS // 2
+                                               + order * BUS_PITCH)
         bus_left = heads[0, "bottom"].left
         bus_right = heads[len(columns) - 1, "bottom"].right
         buses = {name: shapes.rect("met2", bus_left, y - BUS // 2, bus_right, y + BUS // 2)
@@ -181,7 +171,7 @@ class ResArray(Cell):
         inner += shapes.bbox(["li1", "met1", "met2"]).enlarged(RING_CLEAR, RING_CLEAR)
         ring_width = nm(RING_WIDTH)
         ring = GuardRing("ptap", inner.width() / 1000, inner.height() / 1000, RING_WIDTH)
-        shapes.add("psdm", inner)
+        self.implants(shapes, row, inner)
 
         # dummy heads strapped to the ring sides
         half = ring_width // 2
@@ -196,3 +186,57 @@ class ResArray(Cell):
         ports = [Port(name, "met2", buses[name]) for name in self.ports() if name != "B"]
         ports.append(Port("B", "met1", ring_top, "GROUND"))
         return shapes, [(ring, inner.left, inner.bottom)], ports
+
+
+# ---- res_xhigh_po array ----------------------------------------------------
+
+
+@dataclass(frozen=True)
+class ResArray(SegmentRow):
+    """res_xhigh_po segments side by side, joined into groups.
+
+    The body of every segment, dummies included, is tied to B.
+    """
+
+    prefix = "resarray"
+    width_um: float = choice(0.35, WIDTHS_UM, key="w")
+    length_um: float = length_um(21.0, 1.0, 100.0, key="l")
+    groups: tuple = ratios((10,), 1, 32, 8, key="g")
+    connection: str = choice("series", ("series", "parallel"))
+    dummies: int = count(1, 1, 4, key="d")
+
+    # ---- Schematic ---------------------------------------------------------
+
+    @property
+    def model(self) -> str:
+        return f"{MODEL}_{tag(self.width_um)}"
+
+    def devices(self):
+        size = f"L={self.length_um:g}"
+        return [f"{name} {first} {second} B {self.model} {size}"
+                for name, first, second in self.segment_nets()]
+
+    # ---- Layout ------------------------------------------------------------
+
+    def draw_segment(self, shapes, left):
+        """Body under poly.res, a slotted head at each end."""
+        width, length = nm(self.width_um), nm(self.length_um)
+        licon = rule("res_licon_width")
+        shapes.rect("poly", left, -HEAD, left + width, length + HEAD)
+        shapes.rect("poly.res", left, 0, left + width, length)
+        heads = {}
+        for side, start in (("bottom", -LICON_LENGTH), ("top", length)):
+            for x in cut_positions(left + LI_ENC, left + width - LI_ENC, licon, SLOT_SPACE):
+                shapes.rect("licon", x, start, x + licon, start + LICON_LENGTH)
+            li = shapes.rect("li1", left, start - LI_ENC, left + width,
+                             start + LICON_LENGTH + LI_ENC)
+            cut_array(shapes, "mcon", li, rule("mcon_size"), rule("mcon_space"),
+                      MCON_ENC, MCON_ENC)
+            heads[side] = shapes.add("met1", li)
+        return heads
+
+    def implants(self, shapes, row, inner):
+        shapes.add("npc", row.enlarged(NPC_ENC, NPC_ENC))
+        urpm = rule("urpm_enc_res")
+        shapes.add("urpm", row.enlarged(urpm, urpm))
+        shapes.add("psdm", inner)

@@ -20,6 +20,7 @@ ring.
 | deep n-well ring | `sislay.primitives.DnwRing` | inner_w_um, inner_h_um |
 | cap_mim_m3_1 unit array | `sislay.primitives.MimArray` | unit_w_um, unit_l_um, groups (units of each capacitor), rows, columns |
 | res_xhigh_po segment array | `sislay.primitives.ResArray` | width_um (0.35, 0.69, 1.41, 2.85, 5.73), length_um, groups (segments of each), connection (series, parallel), dummies per end |
+| res_generic_po segment array | `sislay.primitives.PolyRes` | width_um (0.33 to 10), length_um, groups (segments of each), connection (series, parallel), dummies per end |
 | pnp_05v5 array | `sislay.primitives.PnpArray` | emitter (W3p40L3p40, W0p68L0p68), ratio (8) |
 
 The pair places its fingers in units of two that share a drain. Pattern abba puts the
@@ -59,6 +60,13 @@ a series group is a meander linked on met1, and each group's ends come out on me
 B1, ...). The PNP array is nine units in a 3 x 3 grid, drawn to the geometry that the
 kit's models name: Q1 at the centre on E1 and the eight around it on E8, a common base
 B, and the collector on the substrate and the guard ring (C).
+
+The poly resistor array draws the same row in res_generic_po: plain n+ poly under the
+poly.res marker, with no rpm or urpm, which Magic reads as mrp1. Its body has no
+substrate terminal, so only the dummies reach B. The model leaves the contacts out, and
+Magic takes 152 Ohm for each, so every head holds three rows of licon. A segment 1 um
+wide has six contacts a head, about 50 Ohm in its two heads, beside the model's
+48.2 L / (W - 0.056) Ohm at tt, which is 204 Ohm for ota1's source resistor (W=1, L=4).
 
 A parameter out of range, off the 5 nm grid or of the wrong type raises ValueError
 naming the field, its value and what is allowed.
