@@ -14,6 +14,9 @@ CELLS = (
                   ratios=(1, 2), dummies=1),
     CurrentMirror("pfet", w_um=3.0, l_um=1.0, cascode_w_um=2.0, cascode_l_um=0.5,
                   ratios=(2, 4), dummies=2),
+    # the OTA's folding sinks, with the folding nodes out on X1 to X3
+    CurrentMirror("nfet", w_um=2.0, l_um=2.0, cascode_w_um=1.0, cascode_l_um=0.25,
+                  ratios=(20, 20, 1), dummies=2, taps="all"),
     DnwProbe(w_um=2.0, l_um=0.5, fingers=2),
     # integrator 1: Cs1 and Ci1 of each half in 50 fF units (doc/sizing.rst)
     MimArray(unit_w_um=5.0, unit_l_um=5.0, groups=(8, 24, 8, 24), rows=8, columns=8),

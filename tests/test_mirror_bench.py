@@ -19,15 +19,20 @@ def clean(tmp_path_factory):
 
 def test_schematic_mirrors_are_within_the_limit(clean):
     assert not clean["failed"]
-    assert len(clean["ratio_error_pct"]) == 4
+    assert len(clean["ratio_error_pct"]) == 7
     assert max(clean["ratio_error_pct"]) < 0.5
 
 
 @pytest.mark.parametrize("node, index, reference_ua, sense", [
-    ("o12", 1, 20.0, 1), ("o21", 2, 20.0, -1)], ids=["nfet OUT2", "pfet OUT1"])
+    ("o12", 1, 20.0, 1), ("o21", 2, 20.0, -1), ("t31", 4, 200.0, 1), ("t33", 6, 10.0, 1)],
+    ids=["nfet OUT2", "pfet OUT1", "taps X1", "taps X3"])
 def test_extra_output_current_reads_its_hand_value(clean, tmp_path, node, index, reference_ua,
                                                    sense):
-    """0.3 uA pulled from one output node shows as 0.3/I of error with the right sign."""
+    """0.3 uA pulled from one output node shows as 0.3/I of error with the right sign.
+
+    Pulled from a tap, the folding node, it comes through that branch's cascode
+    and adds to the same output's current alone.
+    """
     run = run_deck(DECK, tmp_path, f"Iextra {node} 0 0.3u")
     assert not run["failed"]
     shift = run["signed_error_pct"][index] - clean["signed_error_pct"][index]

@@ -10,7 +10,8 @@ from sislay.primitives import (CurrentMirror, DiffPair, DnwProbe, DnwRing, Guard
                                PnpArray, ResArray)
 
 PRIMITIVES = [DiffPair(), DiffPair("pfet", body="source"), GuardRing(), CurrentMirror(),
-              CurrentMirror("pfet", ratios=(1, 1, 3, 8)), DnwRing(), DnwProbe(),
+              CurrentMirror("pfet", ratios=(1, 1, 3, 8)),
+              CurrentMirror(ratios=(20, 20, 1), taps="all"), DnwRing(), DnwProbe(),
               MimArray(groups=(2, 2), rows=2, columns=2), PnpArray(), PnpArray("W0p68L0p68"),
               ResArray(), ResArray(width_um=1.41, groups=(4, 4), connection="parallel")]
 
@@ -105,6 +106,36 @@ def test_probe_fingers_come_in_pairs():
 def test_mirror_name_carries_its_ratios():
     assert CurrentMirror(ratios=(1, 2)).name == "currentmirror_nfet_w2_l1_cw2_cl0p5_r1x2_d1"
     assert CurrentMirror(ratios=(2, 1)).name != CurrentMirror(ratios=(1, 2)).name
+
+
+def test_mirror_ratios_reach_32():
+    assert CurrentMirror(ratios=(20, 20, 1)).ratios == (20, 20, 1)
+    assert CurrentMirror(ratios=(32,) * 4).ratios == (32,) * 4
+    for value in ((33,), (20, 20, 33), (0, 20), (20, 20, 1, 1, 1)):
+        with pytest.raises(ValueError, match=r"CurrentMirror\.ratios = "):
+            CurrentMirror(ratios=value)
+
+
+def test_mirror_row_must_fit_its_guard_ring():
+    """At (32, 32, 32, 32) without dummies the ring is 81.48 um + 258 l wide inside."""
+    assert CurrentMirror(l_um=3.56, ratios=(32,) * 4, dummies=0).ring_width() == 999960
+    with pytest.raises(ValueError, match=r"CurrentMirror\.ratios = \(32, 32, 32, 32\): with "
+                                         r"l_um = 3\.565 .* 1001\.25 um wide inside, at most 1000"):
+        CurrentMirror(l_um=3.565, ratios=(32,) * 4, dummies=0)
+
+
+@pytest.mark.parametrize("value", [True, False, 0, 1, None, "All", "ALL", "all ", "X", "some",
+                                   "", ("all",), ["all"]])
+def test_mirror_garbled_taps_fail(value):
+    with pytest.raises(ValueError, match=r"CurrentMirror\.taps = .*: must be one of none, all"):
+        CurrentMirror(taps=value)
+
+
+def test_mirror_name_shows_taps_only_when_on():
+    assert CurrentMirror(ratios=(1, 2), taps="none").name == \
+        "currentmirror_nfet_w2_l1_cw2_cl0p5_r1x2_d1"
+    assert CurrentMirror(ratios=(1, 2), taps="all").name == \
+        "currentmirror_nfet_w2_l1_cw2_cl0p5_r1x2_d1_tapsall"
 
 
 def test_mirror_interleaves_its_branches():

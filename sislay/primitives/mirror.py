@@ -2,7 +2,7 @@
 # mirror.py               Cascoded current mirror with integer ratios
 # ----------------------------------------------------------------------------
 
-from dataclasses import dataclass
+from dataclasses import dataclass, fields
 
 import klayout.db as kdb
 
@@ -10,7 +10,7 @@ from sislay import tech
 from sislay.cell import Cell, Port, choice, count, length_um, ratios
 from sislay.devices import STRIP, STRIP_METAL, Gate, mos_row, tie_heads
 from sislay.geometry import Shapes, via_pad, via_stack
-from sislay.primitives.guard_ring import ring_around
+from sislay.primitives.guard_ring import RING_CLEAR, GuardRing, ring_around
 
 BUS = tech.RULES["via_size"].nm + 2 * tech.RULES["m2_enc_via"].nm
 BUS_PITCH = BUS + tech.RULES["m2_space"].nm
@@ -19,6 +19,7 @@ TRACK_PITCH = 2 * VIA_REACH + tech.RULES["m1_space"].nm   # strips from both row
 ISLAND_GAP = 300            # diffusion gap between two cascode branches
 ROW_GAP = 300               # mirror row top to the first track, cascode row to the last
 STRAP_GAP = 600             # the gate strap to the rows
+JUMPER_PITCH = STRIP_METAL + tech.RULES["m1_space"].nm + 2 * tech.GRID_NM
 
 
 def interleave(counts: list) -> list:
@@ -37,7 +38,9 @@ class CurrentMirror(Cell):
     interleaved on one diffusion with shorted dummies at both ends. Their gates
     tie to IN, the drain of the reference cascode (wide-swing connection); the
     cascode gates come out on CG. Each branch's cascodes sit on a diffusion of
-    their own above the mirror row.
+    their own above the mirror row. With taps "all", each output's node between
+    its mirror devices and its cascodes comes out too (X1 to Xn), as a folded
+    cascode needs.
     """
 
     prefix = "currentmirror"
@@ -46,16 +49,50 @@ class CurrentMirror(Cell):
     l_um: float = length_um(1.0, *tech.MOS_L_UM, key="l")
     cascode_w_um: float = length_um(2.0, *tech.MOS_W_UM, key="cw")
     cascode_l_um: float = length_um(0.5, *tech.MOS_L_UM, key="cl")
-    ratios: tuple = ratios((1, 2), 1, 8, 4)
+    ratios: tuple = ratios((1, 2), 1, 32, 4)
     dummies: int = count(1, 0, 4, key="d")
+    taps: str = choice("none", ("none", "all"), key="taps")
+
+    @property
+    def name(self) -> str:
+        # mirrors without taps keep the names they had before taps existed
+        return super().name.removesuffix("_tapsnone")
+
+    def check(self):
+        widest = next(item.metadata["high"] for item in fields(GuardRing)
+                      if item.name == "inner_w_um")
+        inner = self.ring_width() / 1000
+        if inner > widest:
+            raise ValueError(f"CurrentMirror.ratios = {self.ratios!r}: with l_um = {self.l_um:g} "
+                             f"and cascode_l_um = {self.cascode_l_um:g} the guard ring would be "
+                             f"{inner:g} um wide inside, at most {widest:g} um")
+
+    def ring_width(self) -> int:
+        """Inner width of the guard ring in nm, as draw() will make it."""
+        l, lc = tech.nm(self.l_um), tech.nm(self.cascode_l_um)
+        gates = 2 * sum(self.units()) + 2 * self.dummies
+        row = (gates + 1) * STRIP + gates * l
+        islands = sum((2 * units + 1) * STRIP + 2 * units * lc for units in self.units())
+        islands += ISLAND_GAP * len(self.ratios)
+        x = (row - islands) // 2
+        x -= x % tech.GRID_NM
+        inset = (STRIP - STRIP_METAL) // 2
+        span = max(row, x + islands) - min(0, x) - 2 * inset
+        return (span + 2 * (STRAP_GAP + VIA_REACH + RING_CLEAR)
+                + len(self.ratios) * JUMPER_PITCH)
 
     # ---- Schematic ---------------------------------------------------------
 
     def outputs(self) -> list:
         return [f"OUT{index}" for index in range(1, len(self.ratios) + 1)]
 
+    def taps_out(self) -> list:
+        if self.taps == "none":
+            return []
+        return [f"X{index}" for index in range(1, len(self.ratios) + 1)]
+
     def ports(self):
-        return ("IN", *self.outputs(), "CG", "S", "B")
+        return ("IN", *self.outputs(), *self.taps_out(), "CG", "S", "B")
 
     def units(self) -> list:
         """Units of two fingers of each branch, the reference first."""
@@ -195,14 +232,22 @@ class CurrentMirror(Cell):
         right = max(row.strip_metal[-1].right, max(box.right for _, _, _, metals, _, _ in islands
                                                    for box in metals))
         strap_x = left - STRAP_GAP
-        jumper_pitch = STRIP_METAL + tech.RULES["m1_space"].nm + 2 * tech.GRID_NM
         for branch in range(branches):
-            x = right + STRAP_GAP + branch * jumper_pitch
+            x = right + STRAP_GAP + branch * JUMPER_PITCH
             for y in (track_y[branch], upper_y[branch]):
                 spans.setdefault(y, []).append(x)
                 via_pad(shapes, "met1", "met2", x, y, vertical=("met1",))
             shapes.rect("met1", x - STRIP_METAL // 2, track_y[branch] - VIA_REACH,
                         x + STRIP_METAL // 2, upper_y[branch] + VIA_REACH)
+
+        # taps: each output's lower track runs from the left edge past the last jumper
+        taps = []
+        end = right + STRAP_GAP + (branches - 1) * JUMPER_PITCH + VIA_REACH
+        for branch, net in enumerate(self.taps_out(), start=1):
+            y = track_y[branch]
+            track = shapes.rect("met2", left, y - BUS // 2, end, y + BUS // 2)
+            taps.append(Port(net, "met2", track))
+
         buses = {}
         for y, xs in spans.items():
             buses[y] = shapes.rect("met2", min(xs) - VIA_REACH, y - BUS // 2,
@@ -222,6 +267,7 @@ class CurrentMirror(Cell):
         ring, inner, ring_top = ring_around(shapes, self.device)
         ports = [Port(net, "met2", kdb.Box(left, drain_y[net] - BUS // 2, right,
                                            drain_y[net] + BUS // 2)) for net in drains]
+        ports += taps
         ports += [Port("CG", "met2", buses[cg_y]),
                   Port("S", "met2", kdb.Box(left, source_y - BUS // 2, right, source_y + BUS // 2)),
                   Port("B", "met1", ring_top, "GROUND" if self.device == "nfet" else "POWER")]

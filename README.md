@@ -15,7 +15,7 @@ ring.
 | primitive | class | parameters |
 |---|---|---|
 | differential pair | `sislay.primitives.DiffPair` | device (nfet, pfet), w_um and l_um per finger, fingers per side, dummies per end, pattern (abba, abab), body (well, source) |
-| cascoded current mirror | `sislay.primitives.CurrentMirror` | device, w_um and l_um of the mirror, cascode_w_um and cascode_l_um, ratios of the outputs to the reference, dummies per end |
+| cascoded current mirror | `sislay.primitives.CurrentMirror` | device, w_um and l_um of the mirror, cascode_w_um and cascode_l_um, ratios of one to four outputs to the reference (1 to 32), dummies per end, taps (none, all) |
 | guard ring | `sislay.primitives.GuardRing` | kind (ptap, ntap), inner_w_um, inner_h_um, width_um |
 | deep n-well ring | `sislay.primitives.DnwRing` | inner_w_um, inner_h_um |
 | cap_mim_m3_1 unit array | `sislay.primitives.MimArray` | unit_w_um, unit_l_um, groups (units of each capacitor), rows, columns |
@@ -41,8 +41,17 @@ pair.write("out")          # out/spice, out/gds and out/lef
 The mirror's devices carry the match on one diffusion: units of two fingers, interleaved
 by ratio, with shorted dummies at both ends. Their gates tie to IN, the drain of the
 reference cascode (the wide-swing connection); the cascode gates come out on CG, and
-each branch's cascodes sit on a diffusion of their own above. The ports are IN, OUT1 to
-OUTn, CG, S and B.
+each branch's cascodes sit on a diffusion of their own above. The reference has one unit
+and each of up to four outputs 1 to 32, so a 1 : 20 : 20 : 1 mirror is a row of 84
+fingers and its dummies. The ports are IN, OUT1 to OUTn, CG, S and B.
+
+A folded cascode also needs the node between each output's mirror devices and its
+cascodes, where the input pair's drain lands. With taps "all" these nodes come out on X1
+to Xn, after the outputs, and the reference's node stays inside. Each tap is the met2
+track between the rows that collects its branch's mirror drains, drawn across the whole
+cell and past the jumpers at the right, so that a route above can reach it along the
+whole width. Such a mirror's name ends in _tapsall, and a mirror without taps keeps the
+name it had before taps were added.
 
 The deep n-well ring is the island that every analog cell of the stage sits in: a DNW, a
 closed n-well ring with its n-tap on NW, and an inner p-tap ring on B. The probe cell
