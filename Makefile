@@ -6,12 +6,13 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 
-.PHONY: all install views sizing arrays test pytest signoff pending clean
+.PHONY: all install views sizing arrays ota-report test pytest signoff pending clean
 
 # ---- Every view of every drawn cell, in build/ ------------------------------
 
 all: install
 	$(PYTHON) -m sislay.build --out build
+	$(PYTHON) -m modulator.build --out build
 
 install: .stamp-install
 
@@ -23,6 +24,7 @@ install: .stamp-install
 
 views: install
 	$(PYTHON) -m sislay.build --out views --views
+	$(PYTHON) -m modulator.build --out views --views
 
 # ---- Hand sizing report ------------------------------------------------------
 # About a minute of ngspice runs on one core; not part of CI.
@@ -40,16 +42,28 @@ arrays: doc/arrays.rst
 doc/arrays.rst: all benches/arrays_report.py benches/mim_ratio.sp benches/res_value.sp benches/res_post.py
 	$(PYTHON) benches/arrays_report.py --out $@
 
+# ---- Extracted OTA figures -------------------------------------------------
+# signoff sim and extract and benches/ota_hot.py on the drawn OTAs, on 4 cores
+# for about five minutes; not part of CI.
+
+ota-report: doc/ota.rst
+
+doc/ota.rst: all benches/ota_report.py benches/ota.sp benches/ota_post.py benches/psrr.sp benches/psrr_post.py benches/ota_hot.py
+	$(PYTHON) benches/ota_report.py --out $@
+
 # ---- Tests and sign-off, as CI runs them ------------------------------------
-# Both sign-off runs go on even if the tests or the first run fail, and the
-# target fails if any of them did.
+# Every step runs even if one before it failed, and the target fails if any
+# of them did. The last two hold the extracted OTAs' gain at the hot corners
+# with the xhigh_po body's temperature coefficient applied.
 
 test: all
 	@status=0; \
 	for step in "$(PYTHON) -m pytest -q -p no:cacheprovider" \
 	            "$(PYTHON) -m sislay.guard build/gds/*.gds" \
 	            "$(SIGNOFF) run -j $(JOBS) signoff/primitives.toml" \
-	            "$(SIGNOFF) run -j $(JOBS) signoff/stage1.toml"; do \
+	            "$(SIGNOFF) run -j $(JOBS) signoff/stage1.toml" \
+	            "$(SIGNOFF) extract signoff/stage1.toml ota1 ota2" \
+	            "$(PYTHON) benches/ota_hot.py --netlist build/extracted/ota1.spice build/extracted/ota2.spice"; do \
 	    start=$$(date +%s); \
 	    echo "==== $$step"; \
 	    $$step || status=1; \

@@ -58,6 +58,16 @@ Xota2 INP2 INN2 OUTP2 OUTN2 VCM IBIAS2 AVDD 0 ota2
 Clp2  OUTP2 0 0.21p
 Cln2  OUTN2 0 0.21p
 
+* ---- Starting values of the inner nodes (modulator/ota.py, START_V) -------
+.nodeset v(xota1.cms)=0.9 v(xota1.ya)=0.85 v(xota1.yb)=0.85 v(xota1.xa)=0.35
++ v(xota1.xb)=0.35 v(xota1.za)=1.5 v(xota1.zb)=1.5 v(xota1.tail)=1.3
++ v(xota1.vbp)=0.65 v(xota1.vbnc)=1.2 v(xota1.vbpc)=0.3 v(xota1.vcmc)=0.65
++ v(xota1.ct)=0.25 v(xota1.cd2)=0.65 v(xota1.sr)=0.05
+.nodeset v(xota2.cms)=0.9 v(xota2.ya)=0.85 v(xota2.yb)=0.85 v(xota2.xa)=0.35
++ v(xota2.xb)=0.35 v(xota2.za)=1.5 v(xota2.zb)=1.5 v(xota2.tail)=1.3
++ v(xota2.vbp)=0.65 v(xota2.vbnc)=1.2 v(xota2.vbpc)=0.3 v(xota2.vcmc)=0.65
++ v(xota2.ct)=0.25 v(xota2.cd2)=0.65 v(xota2.sr)=0.05
+
 .control
 
 * ---- Operating point -------------------------------------------------------

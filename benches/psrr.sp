@@ -35,9 +35,14 @@ Vdp  INP   SP    dc 0 ac 0
 Vdn  INN   SN    dc 0 ac 0
 
 * The DC paths also allow a state with both outputs at AVDD and the pair cut
-* off, which ngspice finds from its own start. The nodeset starts every
-* operating point from the inputs at VCMI and the outputs at VCM instead.
+* off, which ngspice finds from its own start. The nodesets start every
+* operating point from the inputs at VCMI, the outputs at VCM and ota1's inner
+* nodes near their typical values (modulator/ota.py, START_V).
 .nodeset v(inp)={vcmi} v(inn)={vcmi} v(outp)={vcm} v(outn)={vcm}
+.nodeset v(xdut.cms)=0.9 v(xdut.ya)=0.85 v(xdut.yb)=0.85 v(xdut.xa)=0.35
++ v(xdut.xb)=0.35 v(xdut.za)=1.5 v(xdut.zb)=1.5 v(xdut.tail)=1.3
++ v(xdut.vbp)=0.65 v(xdut.vbnc)=1.2 v(xdut.vbpc)=0.3 v(xdut.vcmc)=0.65
++ v(xdut.ct)=0.25 v(xdut.cd2)=0.65 v(xdut.sr)=0.05
 
 .control
 * ---- Operating point ------------------------------------------------------

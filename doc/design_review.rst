@@ -12,7 +12,9 @@ by hand and with short behavioural runs, and no circuit simulation or sign-off w
 Only the two headroom figures that carry the most weight (the pfet_01v8 source-gate
 voltage at 10 uA, at tt and at ss, -40 C) were taken from ngspice on the kit's models.
 Every finding was fixed in the architecture. A second review of the plan found three more
-cases, by reading alone, and nothing was simulated for them.
+cases (C1 to C3), by reading alone, and nothing was simulated for them. The revisions
+after the hand sizing were reviewed once more with short ngspice runs, which found four
+cases (R1 to R4). The sizing itself found the cases S1 to S10.
 
 ------------------------
 1 Design review findings
@@ -47,8 +49,9 @@ that covers it.
        prints its smallest saturation margin.
      - Partly exists. doc/sizing.rst, section 4, is the ledger (ota1 .op at every
        corner with the inputs at VCMI, which the sizing set to 0.25 V); the tail keeps
-       112 mV or more. tests/test_sizing.py holds the tail to 50 mV at tt and ss, -40 C.
-       The .op of the integrator1 cell comes with the integrator.
+       192 mV or more. tests/test_sizing.py holds the tail to 50 mV at tt and ss, -40 C.
+       The ota bench prints the least saturation margin of any device of the extracted
+       OTAs at every corner. The .op of the integrator1 cell comes with the integrator.
    * - DR2
      - PSRR bench without a DC operating point
      - In the hold configuration the summing node had no DC path. With an offset sigma of
@@ -59,7 +62,13 @@ that covers it.
        DC differential output of each sample. A sample more than 10 mV from balance is a
        failed run (the architecture, section 6.3).
      - The 40-sample psrr run prints vout_dc_mv for every sample.
-     - To come with the OTA benches.
+     - Exists. benches/psrr.sp and benches/psrr_post.py run ota1's extracted netlist
+       in the hold configuration with a 1 GOhm path and a VCM - VCMI source across each
+       Ci, and fail a sample more than 10 mV from balance (tests/test_psrr_bench.py holds
+       each rule just inside and just past it). In the sign-off run of this issue every
+       one of the 40 samples lay within 7.5 mV, and the least psrr_db was 62.4 dB. The
+       DC paths also allow a latched state with the pair cut off, so the deck starts
+       from ota1's typical node voltages (modulator/ota.py, START_V).
    * - DR3
      - 70 dB gain out of reach at 125 C
      - The plan cascoded the first stage on one side only, put a source resistor under
@@ -73,11 +82,13 @@ that covers it.
        (the architecture, section 3.3).
      - The ota bench runs at every corner, and the product of the stage gains from .op
        must agree with gain_db within a factor of 2.
-     - Partly exists. The sizing's .ac runs give 99.8 dB or more for both OTAs at every
-       corner, with the CMFB halves loading them (doc/sizing.rst, sections 5 and 7), and
-       the hand gain agrees within 6 dB (tests/test_sizing.py). Each half keeps 1.047 MOhm
-       at ff_hot with the body's temperature coefficient (S6). The ota bench on the
-       extracted OTA comes with the OTA layout.
+     - Exists. benches/ota.sp runs both extracted OTAs at every corner; in the sign-off
+       run of this issue gain_db lay between 91.4 dB (ff_hot) and 96.3 dB.
+       tests/test_ota_bench.py holds gain_db within 6 dB of the product of the stage
+       gains from .op (1.3 dB apart at tt). benches/ota_hot.py runs the extracted OTAs at
+       ff_hot and ss_hot with every xhigh_po body corrected (S6) and fails under 70 dB;
+       it read 91.2 dB for ota1 at ff_hot (91.3 dB uncorrected), and runs in
+       ``make test``.
    * - DR4
      - Deep n-well extraction split the AVSS p-well
      - Magic extracts each p-well island inside a DNW as a separate node, so an nMOS
@@ -119,11 +130,14 @@ that covers it.
        not sized to make it fail (the architecture, section 6.4).
      - A pytest case runs the SNDR model with quarter-tail figures at ss, and the fault
        has its entry in sign-off.
-     - Partly exists. doc/sizing.rst, section 10: slowing ota1 by four alone
-       keeps the peak at 61.2 dB, but a quarter tail leaves the folding sinks at full
-       current, so both outputs go to the supply at every corner and the fault fails by
-       construction (tests/test_sizing.py). The fault entry comes with the OTA and stage
-       benches.
+     - Partly exists. The Ahuja OTA of this design keeps its bias with a quarter tail:
+       the CMFB takes up the current that the pair no longer carries, and the outputs
+       stay near 1.0 V. Integrator 1 then settles in 29 to 53 ns against 20 ns, but the
+       loop model with the quarter-tail OTA's own figures at ss_hot peaks at 63.8 dB,
+       no lower than the sound design (doc/sizing.rst, section 10;
+       tests/test_sizing.py). tail_quarter_settle should therefore fail the settling
+       row, and tail_quarter_sndr is likely to stay a listed miss; both fault entries
+       come with the integrator and stage benches.
    * - DR7
      - CI time over 60 minutes on two cores
      - The plan's table added up to 24 minutes rather than 20, and its own factor of three
@@ -159,9 +173,9 @@ that covers it.
      - The sndr command prints the first integrator's peak against the measured linear
        range of the OTA at every corner and at the 1.62 V crossing.
      - Partly exists. doc/sizing.rst, section 10, prints the first integrator's
-       peak swing against ota1's linear range at every corner (0.81 to 0.89 V against
-       1.04 to 1.11 V) and at ff_hot and 1.62 V (0.82 V of range; the loop still peaks at
-       60.1 dB). The sndr command comes with the stage.
+       peak swing against ota1's linear range at every corner (0.74 to 0.89 V against
+       0.93 to 1.11 V) and at ff_hot and 1.62 V (0.82 V of range; the loop still peaks at
+       62.8 dB). The sndr command comes with the stage.
    * - DR10
      - OTA noise underestimated and absent from the SNDR bench
      - The OTA noise of the integrating phase is several times the kT/C noise of Cs1 and
@@ -172,12 +186,14 @@ that covers it.
        0.6 pF (the architecture, sections 5.1 and 7.3).
      - The ratio of integrator1's .noise with and without the OTA must agree with the hand
        formula within a factor of 2.
-     - Exists. The loop model takes integrator 1's .noise in its integrating
-       phase (doc/sizing.rst, section 2). That noise is 6 to 7 dB over the
-       architecture's estimate, because the kit's nfet_01v8 has about three times the
-       long-channel thermal noise; a hand figure with the kit's own noise factors and the
-       second stage agrees within 30 %, which tests/test_sizing.py holds to a factor of
-       2. The loop then peaks at 60.9 dB or more, 0.9 dB over the row.
+     - Exists. The loop model takes integrator 1's .noise in its integrating phase,
+       referred to the input as the summing node's noise (R1). The test in
+       tests/test_sizing.py now compares input-referred figures: the .noise figure so
+       referred against the OTA's own input-referred density over the closed loop's
+       noise bandwidth, with the second stage by hand; they agree within 1.3 at ss_hot,
+       and the test's window catches a factor of 2 either way. The loop model then peaks
+       at 62.8 dB or more at every corner (doc/sizing.rst, section 10). The model of
+       the extracted integrators in both phases comes with the integrator benches.
    * - DR11
      - Rectangular window read the SNDR up to 20 dB low
      - The record is not periodic in the integrator states, so a rectangular window leaks
@@ -232,32 +248,40 @@ stands as stated.
        -186 degrees, which the first-crossing phase margin hid, and integrator 1 settled
        a full-scale step in 28 to 32 ns against 20 ns.
      - High
-     - Cc with a 1 kOhm nulling resistor into the first-stage output (Miller). The
-       phase margin is judged at every unity crossing.
-     - doc/sizing.rst, section 6: transient of integrator 1 at every corner, both
-       compensations; tests/test_sizing.py for the settling budget and the crossings.
-     - Exists. 8 to 13 ns at every corner.
+     - The first sizing swapped in Miller compensation with a nulling resistor. Ahuja's
+       is restored, because the specification names it, and the inner loop is mended at
+       its cause (R2): the nMOS cascodes carry four times the pair's current on short
+       channels (2.4 mS against 0.49 mS at tt), the folding sinks run at a low gm/Id and
+       the second stage's drivers on a longer channel. The phase margin is judged at
+       every unity crossing, of the open loop and of the inner loop.
+     - doc/sizing.rst, sections 5 and 6: the inner loop by Tian's method, the open loop
+       and the integrator 1 transient at every corner, with Miller as the rejected
+       alternative; tests/test_sizing.py holds the loop probe to a known loop.
+     - Exists. The inner loop keeps 58 degrees or more and the open loop 64 degrees or
+       more at every corner; integrator 1 settles in 8.3 to 13.6 ns.
    * - S2
      - Common-mode latch with VCMI at 0.35 V
      - A 0.3 V common-mode step of the bottom plates pushed the tail out of saturation at
        ss, -40 C. The first stage lost its balance and both outputs latched at the
        supply, since Ci feeds the output common mode back to the inputs.
      - High
-     - VCMI is 0.25 V, which leaves the tail 112 mV or more at every corner.
+     - VCMI is 0.25 V, which leaves the tail 192 mV or more at every corner.
      - doc/sizing.rst, section 6: the kick at every corner for both values of VCMI;
        tests/test_sizing.py at tt.
-     - Exists. The output common mode returns to VCM at every corner.
+     - Exists. The output common mode returns to VCM at every corner. The Ahuja OTA of
+       this design no longer latches with VCMI at 0.35 V either; VCMI stays 0.25 V as
+       the architecture sets it, with the tail 192 mV or more from the edge.
    * - S3
      - OTA noise over the architecture's budget
      - The kit's nfet_01v8 gives about twice 4kT gm of drain noise. The folding sinks
        then dominate, and the integrating-phase noise sits 62.6 dB under the signal at
        ff_hot against the budget's 71.9 dB.
      - Medium
-     - None kept. A scratch run outside the project's code, with 1.5 times the first
-       stage's current and Cc, bought 1.1 dB of noise and slowed the ss_hot step from 8.7
-       to 17.2 ns. The design keeps the loop's 0.9 dB margin and states it.
+     - Most of the shortfall was the referral of R1. With the summing node's noise
+       referred to the input, the integrating-phase term of the Ahuja OTA, whose sinks
+       carry four times the current, sits 72.4 dB under the signal at ff_hot.
      - doc/sizing.rst, sections 2 and 10; DR10.
-     - Stands. Peak SNDR 60.9 dB or more in the loop model.
+     - Exists. Peak SNDR 62.8 dB or more in the loop model, 2.8 dB over the row.
 
    * - S4
      - PNP collector in a deep n-well
@@ -291,6 +315,45 @@ stands as stated.
        gallery's row cmfb_half holds the corrected value to 1 MOhm or more.
      - tests/test_res_post.py against a hand value and a plain ngspice resistor;
        doc/arrays.rst, section 3.
+     - Exists.
+
+   * - S7
+     - Common-mode loop rang through the sense halves
+     - The sense halves, some megaohms each, and the CMFB pair's gates put a pole under
+       1 MHz in the common-mode loop. With the steered sources of the Ahuja OTA a 0.3 V
+       common-mode kick rang and latched both outputs at a rail at ss_cold and ff_cold.
+     - High
+     - A MiM capacitor of two units across each sense half, in the OTA's own array.
+     - doc/sizing.rst, section 6: the kick at every corner with and without them.
+     - Exists. The output common mode comes back to 0.89 to 0.90 V at every corner.
+   * - S8
+     - Bias lines that could rest at zero current
+     - Feeding the pMOS reference from a cascoded nMOS branch whose cascode bias came
+       from the pMOS mirror closed a loop of bias branches with a zero-current state;
+       operating points failed to converge or landed in it.
+     - High
+     - Every bias line follows from IBIAS through uncascoded feeds: VBP and VBPC from
+       IBIAS, VBNC from VBP (modulator/ota.py).
+     - The .op of both OTAs at every corner (doc/sizing.rst, sections 4 and 8).
+     - Exists.
+   * - S9
+     - Mirror outputs drawn with another finger width
+     - The kit's models are binned by finger width, so a tail of 8 um fingers carried
+       12 % less than its 4 um reference predicts.
+     - Medium
+     - Every device that mirrors another keeps the mirror's finger width and length.
+     - doc/sizing.rst, section 8: the tail at 83 uA against its 80 uA design value.
+     - Exists.
+   * - S10
+     - A DC solution with the sense node a kilovolt away
+     - The kit's xhigh_po body grows with the voltage across it, so the sense halves carry
+       almost no current at a kilovolt, and ngspice can settle there or stop on an
+       overflow in the body's expression.
+     - Medium
+     - The decks start the OTAs' inner nodes near their typical voltages (modulator/ota.py,
+       START_V), and the sizing runs a study variant once more from ngspice's own start.
+     - tests/test_ota_bench.py holds the decks' start values to START_V; the 40 psrr
+       samples and every ota bench corner converge.
      - Exists.
 
 ----------------------------
@@ -350,4 +413,75 @@ built yet, so its fix is the rule that the part must keep.
        is a failed run.
      - The 40-sample psrr run checks the input common mode and the tail current of every
        sample.
-     - To come with the OTA benches. Pending row in signoff/pending.
+     - Exists. benches/psrr.sp puts a VCM - VCMI source in each DC path; a sample whose
+       input common mode lies more than 25 mV from VCMI or whose tail current lies more
+       than 20 % from its design value is a failed run. In the sign-off run of this
+       issue the 40 samples lay between 0.233 and 0.264 V and between 79 and 86 uA.
+
+------------------------------------------
+4 Cases of the review of the revisions
+------------------------------------------
+
+The table below gives the four cases of the review of the revisions after the hand
+sizing, with their fixes and the runs that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 13 28 7 27 22 12
+
+   * - ID
+     - Title
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - Integrating-phase noise referred the wrong way
+     - The sizing divided integrator 1's output noise while it integrates by a1^2. In
+       phi2 the summing node sees only capacitors, so its noise is beta times the output
+       noise, and that refers one to one to the input: the sizing read the term
+       1/(a1 beta)^2 = 18.8 times (12.7 dB) too high.
+     - High
+     - The noise is referred as the summing node's noise, beta^2 times the output noise,
+       in the budget and in what the loop model takes (modulator/sizing.py,
+       integrating_referral). The review's wording adds (Cs1 + Cp)/Cs1; the transistor
+       run shows that Ci1 keeps Cs1/Ci1 of the summing node's noise, because the OTA's
+       input capacitance and the wiring stay on the node, so that factor is not applied.
+     - tests/test_referral.py on integrator 1 with ideal phases at tt: 1 mV in series
+       with ota1's input drifts the output by 0.3333 mV a period, and reversed by the
+       same; a trnoise record gives a random-walk variance a period of 0.90 to 1.00
+       times (a1 beta)^2 times the output noise. The record is 200 periods, not 2,000,
+       because a run of the present OTA takes about a minute per 200 periods on one core;
+       the walk is taken from the output's steps fitted against the summing node, which
+       scatters by about 10 % at that length.
+     - Exists. The loop model peaks at 62.8 dB or more at every corner.
+   * - R2
+     - Two of four mends of the Ahuja inner loop did not work
+     - Less folding-node capacitance or a resistor in series with Cc does not move the
+       inner loop's margin; only more return-path gm does.
+     - High
+     - See S1: the cascodes carry four times the pair's current, sized from a loop-broken
+       .ac at every corner.
+     - doc/sizing.rst, sections 5 and 6.
+     - Exists. 58 degrees or more at every corner for both OTAs.
+   * - R3
+     - The sampling bench tested only the -6 dBFS extremes
+     - A transmission gate is weakest near 1.0 V at ss, -40 C, which every zero crossing
+       of the input passes.
+     - Medium
+     - The sample bench runs DC levels from 0.45 to 1.35 V in 50 mV steps from both
+       reference levels for Cs1, and integrator 1's measured swing for Cs2.
+     - The sample bench.
+     - Not built yet. Pending row stage1:spec:sampling_error.
+   * - R4
+     - A steady input common-mode offset moves the summing node
+     - Charge balance with the phi1 reset puts the summing node at VCMI plus the
+       difference of the reference and input common modes; 0.3 V under VCM latches the
+       outputs at ss, -40 C.
+     - Medium
+     - The port table states the common-mode range of the inputs and references, 0.1 V
+       or more either side of VCM, and its edges are run at ss, -40 C and ff, 125 C.
+     - The integrator's common-mode range run.
+     - Not built yet. It comes with the integrator cells (pending rows
+       stage1:drc:integrator1 and the rows after it).

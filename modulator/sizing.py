@@ -9,7 +9,7 @@ import numpy as np
 
 from modulator import spice
 from modulator.loop import Integrator, Loop, peak_sndr
-from modulator.ota import CM_RES_L_UM, CM_RES_W_UM, NETLIST, Ota
+from modulator.ota import CC_UNITS, CM_RES_L_UM, CM_RES_W_UM, START_V, Ota
 from sislay.primitives import MimArray
 from sislay.tech import XHIGH_SHEET, xhigh_body_factor
 from sislay.cell import Checked, count, number
@@ -75,15 +75,30 @@ def ktc_inband_v2(cs_pf: float, temp_c: float, osr: int) -> float:
     return 8 * BOLTZMANN * kelvin(temp_c) / (cs_pf * 1e-12) / osr
 
 
-def ota_inband_v2(inputs: Inputs, alpha: float, beta: float, cc_pf: float) -> float:
+def integrating_referral(inputs: Inputs, input_pf: float) -> float:
+    """Input-referred share of integrator 1's output noise while it integrates.
+
+    The summing node sees only capacitors, so its noise is beta times the
+    output noise. When phi2 ends Cs1 leaves with Cs1 times that noise on it,
+    and Ci1 passes a1 of it to the output, one to one at the input: the share
+    is beta^2. The OTA's input capacitance and the wiring stay on the node, so
+    they enter beta only.
+    """
+    cp = input_pf + inputs.input_wiring_pf
+    beta = inputs.ci1_pf / (inputs.ci1_pf + inputs.cs1_pf + cp)
+    return beta ** 2
+
+
+def ota_inband_v2(inputs: Inputs, alpha: float, beta: float, cc_pf: float,
+                  input_pf: float) -> float:
     """OTA thermal noise of the integrating phase, referred to the input, in band.
 
-    The output-referred noise of the closed loop, 2kT gamma (1 + alpha) / (beta Cc),
-    is divided by a1^2 to refer it to the input and by OSR for the band.
+    The closed loop's output noise, 2kT gamma (1 + alpha) / (beta Cc), is referred
+    to the input as the summing node's noise and divided by OSR for the band.
     """
     output = 2 * BOLTZMANN * kelvin(inputs.noise_temp_c) * inputs.gamma * (1 + alpha) \
         / (beta * cc_pf * 1e-12)
-    return output / inputs.a1 ** 2 / inputs.osr
+    return output * integrating_referral(inputs, input_pf) / inputs.osr
 
 
 # ---- OTA runs --------------------------------------------------------------
@@ -109,12 +124,42 @@ def load_pf(inputs: Inputs, ota: Ota, input_pf: float) -> float:
     return max(ci * cs / (ci + cs), next_pf) + inputs.output_wiring_pf
 
 
+def sense_nodeset(inputs: Inputs) -> str:
+    """Starting values of the OTA's inner nodes and both outputs (modulator.ota.START_V)."""
+    values = [f"v(xdut.{node.lower()})={value:g}" for node, value in START_V.items()]
+    return ".nodeset " + " ".join(values + [f"v(outp)={inputs.vcm_v:g}", f"v(outn)={inputs.vcm_v:g}"])
+
+
+def run_ota_deck(deck: str, corner: spice.Corner, wanted=(), files=()) -> dict:
+    """Run an OTA deck from the typical start values, and once more from ngspice's own.
+
+    The start values suit the chosen design; a study variant can find its DC
+    solution only from ngspice's own start. A deck that fails both ways fails.
+    """
+    try:
+        return spice.run(deck, corner, wanted, files=files)
+    except spice.SpiceError as first:
+        starts = [line for line in deck.splitlines() if line.startswith(".nodeset v(xdut.")]
+        if not starts:
+            raise
+        bare = "\n".join(line for line in deck.splitlines() if line not in starts)
+        try:
+            return spice.run(bare, corner, wanted, files=files)
+        except spice.SpiceError as second:
+            raise spice.SpiceError(f"{first}; from ngspice's own start: {second}") from second
+
+
 def ota_deck(ota: Ota, inputs: Inputs, cload_pf: float) -> str:
-    """One run: .op with every device, .ac open loop, .noise, DC transfer."""
+    """One run: .op with every device, .ac open loop, .noise, DC transfer.
+
+    The DC transfer is a ramp of the input over 1 s, far slower than the open
+    loop's dominant pole, because a .dc sweep restarts the operating point at its
+    first point, where the xhigh_po body's voltage term can stop the solver.
+    """
     lines = [f"* {ota.name} open loop with the integrator's load", ota.spice(),
              "Vdd AVDD 0 {vdd}", "Vss AVSS 0 0", f"Vcm VCM 0 {inputs.vcm_v}",
-             "Ib AVDD IBIAS 10u",
-             f"Vcmi VCMI 0 dc {inputs.vcmi_v}", "Vd VD 0 dc 0 ac 1",
+             "Ib AVDD IBIAS 10u", sense_nodeset(inputs),
+             f"Vcmi VCMI 0 dc {inputs.vcmi_v}", "Vd VD 0 dc 0 ac 1 pwl(0 0 1 0)",
              "Eip INP VCMI VD 0 0.5", "Ein INN VCMI VD 0 -0.5",
              f"Xdut INP INN OUTP OUTN VCM IBIAS AVDD AVSS {ota.name}",
              f"Cla OUTP 0 {cload_pf}p", f"Clb OUTN 0 {cload_pf}p",
@@ -124,10 +169,12 @@ def ota_deck(ota: Ota, inputs: Inputs, cload_pf: float) -> str:
         path = node.lower() if node in ota.ports() else f"xdut.{node.lower()}"
         lines += [f"let node = v({path})", f"echo node_{node} = $&node"]
     lines += ["let node = (v(outp) + v(outn)) / 2", "echo node_OUTCM = $&node"]
-    for name, kind in ota.device_names():
-        path = f"@m.xdut.x{name.lower()}.msky130_fd_pr__{kind}_01v8"
-        for item in OP_FIELDS:
-            lines += [f"let value = {path}[{item}]", f"echo op_{name}_{item} = $&value"]
+    for name, kind, _, _, _, paths in ota.device_table():
+        for index, path in enumerate(paths):
+            probe = f"@m.xdut.{path}.msky130_fd_pr__{kind}_01v8"
+            for item in OP_FIELDS:
+                lines += [f"let value = {probe}[{item}]",
+                          f"echo op_{name}_{index}_{item} = $&value"]
     lines += [
         "ac dec 40 1 10g",
         "let gain = db(v(outp) - v(outn))",
@@ -136,9 +183,11 @@ def ota_deck(ota: Ota, inputs: Inputs, cload_pf: float) -> str:
         "wrdata open_loop.txt gain phase",
         f"noise v(outp, outn) vd dec 40 {inputs.band_low_hz} {inputs.band_hz}",
         "setplot noise1", "wrdata noise.txt inoise_spectrum",
-        "dc Vd -400u 400u 1u",
+        "alter @vd[pwl] = [ 0 -200u 1 200u ]",
+        "tran 0.5m 1 0 0.5m",
+        "let vin = v(vd)",
         "let vout = v(outp) - v(outn)",
-        "wrdata transfer.txt vout",
+        "wrdata transfer.txt vin vout",
         ".endc", ".end"]
     return "\n".join(lines)
 
@@ -220,20 +269,38 @@ def linear_range(rows: list) -> float:
 def run_ota(ota: Ota, inputs: Inputs, corner: spice.Corner, input_pf: float) -> OtaRun:
     cload = load_pf(inputs, ota, input_pf)
     wanted = ["gain_db", "op_supply_a"]
-    figures = spice.run(ota_deck(ota, inputs, cload), corner, wanted,
+    figures = run_ota_deck(ota_deck(ota, inputs, cload), corner, wanted,
                         files=("transfer.txt", "noise.txt", "open_loop.txt"))
     ugf_hz, pm_deg = unity_crossings(figures["open_loop.txt"])
-    devices = {name: {item: figures[f"op_{name}_{item}"] for item in OP_FIELDS}
-               for name, _ in ota.device_names()}
+    devices = {name: merged_op(figures, name, len(paths))
+               for name, _, _, _, _, paths in ota.device_table()}
     nodes = {node: figures[f"node_{node}"] for node in NODES + ("OUTCM",)}
+    transfer = [[row[1], row[3]] for row in figures["transfer.txt"]]
     return OtaRun(corner.name, devices, nodes, figures["op_supply_a"] * 1e3,
                   figures["gain_db"], ugf_hz / 1e6, pm_deg,
-                  band_power(figures["noise.txt"]), linear_range(figures["transfer.txt"]), cload)
+                  band_power(figures["noise.txt"]), linear_range(transfer), cload)
+
+
+SUMMED = ("id", "gm", "gds")
+
+
+def merged_op(figures: dict, name: str, parts: int) -> dict:
+    """One logical device's operating point from its parts in parallel.
+
+    Currents and conductances add; voltages are the first part's.
+    """
+    values = [{item: figures[f"op_{name}_{index}_{item}"] for item in OP_FIELDS}
+              for index in range(parts)]
+    merged = dict(values[0])
+    for item in SUMMED:
+        merged[item] = sum(value[item] for value in values)
+    return merged
 
 
 def input_capacitance_pf(ota: Ota) -> float:
     """Gate capacitance of one input device in saturation, 2/3 W L Cox."""
-    _, width, length, fingers = ota.size("input")
+    part = ota.parts()["pair"]
+    width, length, fingers = part.w_um, part.l_um, part.fingers
     cox_f_per_um2 = 8.5e-15
     return 2 / 3 * width * length * fingers * cox_f_per_um2 * 1e12
 
@@ -305,8 +372,7 @@ def gamma_deck(kind: str, width: float, length: float, fingers: int, gate_v: flo
 
 def gamma_eff(ota: Ota, run: OtaRun, device: str, corner: spice.Corner) -> float:
     """Drain thermal noise over 4kT gm of one of the OTA's devices at 1 GHz."""
-    group = next(group for name, group, *_ in NETLIST if name == device)
-    kind, width, length, fingers = ota.size(group)
+    kind, width, length, fingers = next(row[1:5] for row in ota.device_table() if row[0] == device)
     op = run.devices[device]
     gate = abs(op["vgs"]) if kind == "nfet" else corner.vdd - abs(op["vgs"])
     figures = spice.run(gamma_deck(kind, width, length, fingers, gate), corner,
@@ -314,14 +380,28 @@ def gamma_eff(ota: Ota, run: OtaRun, device: str, corner: spice.Corner) -> float
     return figures["density"] ** 2 / (4 * BOLTZMANN * kelvin(corner.temp) * figures["gm_s"])
 
 
+def second_stage_noise_v2(inputs: Inputs, run: OtaRun, gammas: dict, beta: float,
+                          temp_c: float) -> float:
+    """Output noise of the second stage while integrator 1 integrates, by hand.
+
+    2kT gamma_n (1 + alpha2) / CL: the output node's kT/C with the drivers' and
+    loads' noise, CL being the load and Ci in series with Cs.
+    """
+    op = run.devices
+    kt = BOLTZMANN * kelvin(temp_c)
+    gamma_n, gamma_p = gammas["nfet"], gammas["pfet"]
+    alpha2 = gamma_p * op["M13A"]["gm"] / (gamma_n * op["M11A"]["gm"])
+    ci, cs = inputs.ci1_pf, inputs.ci1_pf * (1 - beta) / beta
+    load = inputs.cs2_pf + inputs.output_wiring_pf + ci * cs / (ci + cs)
+    return 2 * kt * gamma_n * (1 + alpha2) / (load * 1e-12)
+
+
 def hand_integrating_noise_v2(inputs: Inputs, run: OtaRun, gammas: dict, beta: float,
                               cc_pf: float, temp_c: float) -> float:
     """Output noise of integrator 1 while it integrates, by hand.
 
     First stage: 2kT gamma_p (1 + alpha) / (beta Cc), alpha weighting the sinks and
-    pMOS sources by their own gamma. Second stage: 2kT gamma_n (1 + alpha2) / CL,
-    the output node's kT/C with the drivers' and loads' noise, CL being the load
-    and Ci in series with Cs.
+    pMOS sources by their own gamma. Second stage: second_stage_noise_v2.
     """
     op = run.devices
     kt = BOLTZMANN * kelvin(temp_c)
@@ -329,16 +409,13 @@ def hand_integrating_noise_v2(inputs: Inputs, run: OtaRun, gammas: dict, beta: f
     alpha = (gamma_n * op["M3A"]["gm"] + gamma_p * (op["M9A"]["gm"] + op["M9CA"]["gm"])) \
         / (gamma_p * op["M1A"]["gm"])
     first = 2 * kt * gamma_p * (1 + alpha) / (beta * cc_pf * 1e-12)
-    alpha2 = gamma_p * op["M13A"]["gm"] / (gamma_n * op["M11A"]["gm"])
-    ci, cs = inputs.ci1_pf, inputs.ci1_pf * (1 - beta) / beta
-    load = inputs.cs2_pf + inputs.output_wiring_pf + ci * cs / (ci + cs)
-    second = 2 * kt * gamma_n * (1 + alpha2) / (load * 1e-12)
-    return first + second
+    return first + second_stage_noise_v2(inputs, run, gammas, beta, temp_c)
 
 
 # ---- Integrator 1 in its integrating phase ---------------------------------
 
 KICK_V = 0.3                   # common-mode step of both bottom plates
+KICK_NS = 300                  # long enough to show a slow common-mode ring
 
 
 def integrator_deck(ota: Ota, inputs: Inputs, analysis: str) -> str:
@@ -357,6 +434,7 @@ def integrator_deck(ota: Ota, inputs: Inputs, analysis: str) -> str:
     }[analysis]
     lines = [f"* {ota.name} in integrator 1, integrating phase", ota.spice(),
              "Vdd AVDD 0 {vdd}", f"Vcm VCM 0 {inputs.vcm_v}", "Ib AVDD IBIAS 10u",
+             sense_nodeset(inputs),
              f"Vcmi VCMI 0 {inputs.vcmi_v}", f"Va SA 0 {plates[0]}", f"Vb SB 0 {plates[1]}",
              f"Xdut INP INN OUTP OUTN VCM IBIAS AVDD 0 {ota.name}",
              f"Cia OUTP INN {inputs.ci1_pf}p", f"Cib OUTN INP {inputs.ci1_pf}p",
@@ -367,7 +445,8 @@ def integrator_deck(ota: Ota, inputs: Inputs, analysis: str) -> str:
         lines += ["noise v(outp, outn) va dec 20 1e5 1e11", "setplot noise1",
                   "wrdata noise.txt onoise_spectrum"]
     else:
-        lines += ["tran 10p 80n", "let out = v(outp) - v(outn)",
+        step, stop = (50, KICK_NS) if analysis == "kick" else (10, 80)
+        lines += [f"tran {step}p {stop}n", "let out = v(outp) - v(outn)",
                   "let cm = (v(outp) + v(outn)) / 2", "wrdata tran.txt out cm"]
     return "\n".join(lines + [".endc", ".end"])
 
@@ -397,8 +476,34 @@ def integrating_noise_v2(ota: Ota, inputs: Inputs, corner: spice.Corner) -> floa
 
     Below 100 kHz the OTA's flicker noise dominates; it is counted apart.
     """
-    figures = spice.run(integrator_deck(ota, inputs, "noise"), corner, files=("noise.txt",))
+    figures = run_ota_deck(integrator_deck(ota, inputs, "noise"), corner, files=("noise.txt",))
     return band_power(figures["noise.txt"])
+
+
+def kick_common_mode(rows: list, last_ns: float = 100.0) -> float:
+    """The output common mode over the last part of a kick, farthest from its end value.
+
+    A common-mode loop that rings slowly or latches shows here, not in the
+    end value alone.
+    """
+    data = np.array(rows)
+    if data.ndim != 2 or len(data) < 10 or not np.all(np.isfinite(data)):
+        raise spice.SpiceError("the kick transient is garbled")
+    time, common = data[:, 0] * 1e9, data[:, 3]
+    tail = common[time >= time[-1] - last_ns]
+    end = common[-1]
+    return float(tail[np.argmax(np.abs(tail - end))]) if len(tail) else float(end)
+
+
+def input_noise_density(ota: Ota, inputs: Inputs, corner: spice.Corner,
+                        frequency_hz: float) -> float:
+    """The open-loop OTA's input-referred noise density at one frequency, V/sqrt(Hz)."""
+    deck = ota_deck(ota, inputs, load_pf(inputs, ota, input_capacitance_pf(ota)))
+    deck = deck[:deck.index(".control\nop\n") + len(".control\n")] + "\n".join([
+        f"noise v(outp, outn) vd lin 2 {frequency_hz:g} {1.1 * frequency_hz:g}",
+        "setplot noise1", "let value = inoise_spectrum[0]", "echo density = $&value",
+        ".endc", ".end"])
+    return run_ota_deck(deck, corner, ["density"])["density"]
 
 
 def integrator_choice(ota: Ota, inputs: Inputs, corner: spice.Corner) -> tuple:
@@ -408,15 +513,77 @@ def integrator_choice(ota: Ota, inputs: Inputs, corner: spice.Corner) -> tuple:
     except spice.SpiceError as error:
         if "did not settle" not in str(error):
             raise
-        kick = spice.run(integrator_deck(ota, inputs, "kick"), corner, files=("tran.txt",))
-        return None, kick["tran.txt"][-1][3]
+        kick = run_ota_deck(integrator_deck(ota, inputs, "kick"), corner, files=("tran.txt",))
+        return None, kick["tran.txt"][-1][3], kick_common_mode(kick["tran.txt"])
+
+
+def integrator_step_ns(ota: Ota, inputs: Inputs, corner: spice.Corner) -> float:
+    """Settling time of integrator 1's full-scale step, ns."""
+    step = run_ota_deck(integrator_deck(ota, inputs, "step"), corner, files=("tran.txt",))
+    return settle_time_ns(step["tran.txt"])
 
 
 def integrator_transient(ota: Ota, inputs: Inputs, corner: spice.Corner) -> tuple:
-    """(settling time in ns, output common mode after a common-mode kick in V)."""
-    step = spice.run(integrator_deck(ota, inputs, "step"), corner, files=("tran.txt",))
-    kick = spice.run(integrator_deck(ota, inputs, "kick"), corner, files=("tran.txt",))
-    return settle_time_ns(step["tran.txt"]), kick["tran.txt"][-1][3]
+    """(settling time in ns, common mode at the end of a kick and farthest from it in V)."""
+    kick = run_ota_deck(integrator_deck(ota, inputs, "kick"), corner, files=("tran.txt",))
+    return (integrator_step_ns(ota, inputs, corner), kick["tran.txt"][-1][3],
+            kick_common_mode(kick["tran.txt"]))
+
+
+# ---- Inner loop of the Ahuja compensation ----------------------------------
+# Tian's method: a voltage source in series with the cut and a current source
+# into its driving side, two .ac runs, one formula. The cut is at the second
+# stage's gates, driven differentially.
+
+def tian_lines(node: str, source: str) -> list:
+    """Control lines that write loop.txt (dB and degrees) of the loop cut at node.
+
+    source is the series voltage source of the cut, from node to the far side;
+    the deck's parameters inject_v and inject_i switch the two runs.
+    """
+    return ["ac dec 40 1e5 1e10",
+            f"let first_v = v({node})", f"let first_i = i({source})",
+            "alterparam inject_v = 0", "alterparam inject_i = 1", "reset",
+            "ac dec 40 1e5 1e10",
+            "let a = ac1.first_v", "let b = ac1.first_i",
+            f"let c = v({node})", f"let d = i({source})",
+            "let loop = -1 / (1 - 1 / (2 * (b * c - a * d) + a + d))",
+            "let gain = db(loop)", "let phase = 180 / pi * cph(loop)",
+            "wrdata loop.txt gain phase"]
+
+
+def cut_inner_loop(ota: Ota) -> str:
+    """The OTA's schematic with the second stage's gates cut from the first-stage outputs."""
+    text = ota.spice()
+    drivers = ota.parts()["drivers"].name
+    line = f"Xdrivers OUTP OUTN YA YB SR AVSS {drivers}"
+    end = f".ends {ota.name}"
+    if text.count(line) != 1 or text.count(end) != 1:
+        raise spice.SpiceError(f"{ota.name}: the second stage's gates cannot be cut")
+    text = text.replace(line, f"Xdrivers OUTP OUTN GA GB SR AVSS {drivers}")
+    probes = ["Vcut_a YA GA dc 0 ac {inject_v}", "Vcut_b YB GB dc 0 ac {-inject_v}",
+              "Iinj_a 0 YA dc 0 ac {inject_i}", "Iinj_b 0 YB dc 0 ac {-inject_i}"]
+    return text.replace(end, "\n".join(probes + [end]))
+
+
+def inner_loop_deck(ota: Ota, inputs: Inputs, cload_pf: float) -> str:
+    lines = [f"* {ota.name} inner loop, cut at the second stage's gates", cut_inner_loop(ota),
+             ".param inject_v=1 inject_i=0",
+             "Vdd AVDD 0 {vdd}", f"Vcm VCM 0 {inputs.vcm_v}", "Ib AVDD IBIAS 10u",
+             sense_nodeset(inputs),
+             f"Vcmi INP 0 {inputs.vcmi_v}", "Vshort INN INP 0",
+             f"Xdut INP INN OUTP OUTN VCM IBIAS AVDD 0 {ota.name}",
+             f"Cla OUTP 0 {cload_pf}p", f"Clb OUTN 0 {cload_pf}p", ".control", "op"]
+    lines += tian_lines("xdut.ya", "v.xdut.vcut_a")
+    return "\n".join(lines + [".endc", ".end"])
+
+
+def inner_loop(ota: Ota, inputs: Inputs, corner: spice.Corner, input_pf: float) -> tuple:
+    """(first crossing in MHz, least phase margin over every crossing) of the inner loop."""
+    figures = run_ota_deck(inner_loop_deck(ota, inputs, load_pf(inputs, ota, input_pf)), corner,
+                           files=("loop.txt",))
+    frequency, margin = unity_crossings(figures["loop.txt"])
+    return frequency / 1e6, margin
 
 
 # ---- Hand figures of the OTA from its operating point ----------------------
@@ -443,10 +610,13 @@ def noise_alpha(run: OtaRun) -> float:
 
 
 def cc_pf(ota: Ota, corner: spice.Corner) -> float:
-    """Cc from the MiM plate, at the corner's capacitance level."""
-    side = ota.cc_side_um()
+    """Cc of one side from its MiM units, at the corner's capacitance level.
+
+    The kit's model adds 0.15 um to each side of a unit.
+    """
+    side = ota.sizes()["cap_unit_um"] + 0.15
     density = {"typical": 2.0, "high": 2.23, "low": 1.78}[corner.cap]
-    return side * side * density * 1e-3
+    return CC_UNITS * side * side * density * 1e-3
 
 
 # ---- Reset switch at VCMI --------------------------------------------------
@@ -519,8 +689,7 @@ OTHER_CURRENT_MA = {"comparator, mean": 0.05, "bias branches, VCMI and IBIAS": 0
 def device_area_um2(ota: Ota) -> float:
     """Gate area with source and drain strips, times fingers, of every device."""
     total = 0.0
-    for name, group, *_ in NETLIST:
-        _, width, length, fingers = ota.size(group)
+    for _, _, width, length, fingers, _ in ota.device_table():
         total += width * (length + 0.6) * fingers
     return total
 
@@ -532,6 +701,7 @@ def device_area_um2(ota: Ota) -> float:
 class Study:
     inputs: Inputs
     runs: dict                 # (ota name, corner name) -> OtaRun
+    inner: dict                # (ota name, corner name) -> (crossing MHz, least margin deg)
     settle: dict               # corner name -> Settling of integrator 1
     settle2: dict              # the same of integrator 2
     switch: dict               # corner name -> (overdrive V, on resistance)
@@ -539,35 +709,45 @@ class Study:
     cc: dict                   # corner name -> Cc of ota1, pF
     arrays: list
     quarter: dict              # corner name -> figures of ota1 with a quarter tail
-    transient: dict            # corner name -> (settling ns, common mode after a kick)
-    choices: dict              # design choice -> corner name -> (settling ns, kick V)
+    transient: dict            # corner name -> (settling ns, kick end V, kick farthest V)
+    choices: dict              # design choice -> corner name -> the same
     integrating: dict          # corner name -> output noise of integrator 1 integrating, V^2
     gammas: dict               # corner name -> {"nfet": sinks', "pfet": pair's}
 
 
 def quarter_tail(ota: Ota, inputs: Inputs, corner: spice.Corner) -> dict:
-    """Operating point of ota1 with its tail cut to a quarter, and its DC gain."""
-    deck = ota_deck(ota, inputs, load_pf(inputs, ota, input_capacitance_pf(ota)))
-    deck = deck[:deck.index("ac dec")] + "\n".join([
-        "dc Vd -400u 400u 1u", "let vout = v(outp) - v(outn)", "wrdata transfer.txt vout",
-        ".endc", ".end"])
-    figures = spice.run(deck, corner, ["node_OUTCM"], files=("transfer.txt",))
-    data = np.array(figures["transfer.txt"])
-    slope = np.gradient(data[:, -1], data[:, 0])
-    return {"out_cm_v": figures["node_OUTCM"], "fold_v": figures["node_XA"],
-            "gain_db": 20 * math.log10(max(abs(slope).max(), 1e-12)),
-            "tail_ua": abs(figures["op_MT_id"]) * 1e6}
+    """ota1 with its tail cut to a quarter: operating point, open loop and settling."""
+    input_pf = input_capacitance_pf(ota)
+    run = run_ota(ota, inputs, corner, input_pf)
+    try:
+        settled = integrator_step_ns(ota, inputs, corner)
+    except spice.SpiceError as error:
+        if "did not settle" not in str(error):
+            raise
+        settled = None
+    return {"out_cm_v": run.nodes["OUTCM"], "fold_v": run.nodes["XA"], "gain_db": run.gain_db,
+            "tail_ua": abs(run.devices["MT"]["id"]) * 1e6, "settle_ns": settled, "run": run}
+
+
+QUARTER = 2                    # tail fingers a side, a quarter of ota1's eight
+ALTERNATIVES = {
+    "Miller: Cc with a nulling resistor into the first-stage output": ({"compensation": "miller"},
+                                                                       None),
+    "no capacitors across the CMFB sense halves": ({"sense_units": 0}, None),
+    "VCMI 0.35 V": ({}, 0.35),
+}
 
 
 def study(inputs: Inputs = Inputs()) -> Study:
-    runs, settle, settle2, switch, cc, quarter, transient, integrating, gammas = (
-        {}, {}, {}, {}, {}, {}, {}, {}, {})
+    runs, inner, settle, settle2, switch, cc, quarter, transient, integrating, gammas = (
+        {}, {}, {}, {}, {}, {}, {}, {}, {}, {})
     first, second = Ota("ota1"), Ota("ota2")
     input_pf = input_capacitance_pf(first)
     input2_pf = input_capacitance_pf(second)
     for corner in spice.corners():
-        runs["ota1", corner.name] = run_ota(first, inputs, corner, input_pf)
-        runs["ota2", corner.name] = run_ota(second, inputs, corner, input2_pf)
+        for ota, pf in ((first, input_pf), (second, input2_pf)):
+            runs[ota.label, corner.name] = run_ota(ota, inputs, corner, pf)
+            inner[ota.label, corner.name] = inner_loop(ota, inputs, corner, pf)
         cc[corner.name] = cc_pf(first, corner)
         settle[corner.name] = first_settling(inputs, runs["ota1", corner.name], input_pf,
                                              cc[corner.name])
@@ -575,20 +755,20 @@ def study(inputs: Inputs = Inputs()) -> Study:
                                                cc_pf(second, corner))
         figures = spice.run(reset_switch_deck(inputs), corner, ["overdrive_v", "on_resistance_ohm"])
         switch[corner.name] = (figures["overdrive_v"], figures["on_resistance_ohm"])
-        quarter[corner.name] = quarter_tail(Ota("ota1", tail_units=2), inputs, corner)
+        quarter[corner.name] = quarter_tail(Ota("ota1", tail_units=QUARTER), inputs, corner)
         transient[corner.name] = integrator_transient(first, inputs, corner)
         integrating[corner.name] = integrating_noise_v2(first, inputs, corner)
         run = runs["ota1", corner.name]
         gammas[corner.name] = {"nfet": gamma_eff(first, run, "M3A", corner),
                                "pfet": gamma_eff(first, run, "M1A", corner)}
     choices = {}
-    for label, ota, chosen in (("Cc to the folding node (Ahuja)", Ota("ota1", compensation="ahuja"),
-                                inputs),
-                               ("VCMI 0.35 V", first, replace(inputs, vcmi_v=0.35))):
+    for label, (changes, vcmi) in ALTERNATIVES.items():
+        chosen = replace(inputs, vcmi_v=vcmi) if vcmi else inputs
+        ota = Ota("ota1", **changes)
         choices[label] = {corner.name: integrator_choice(ota, chosen, corner)
                           for corner in spice.corners()}
-    return Study(inputs, runs, settle, settle2, switch, input_pf, cc, arrays(inputs), quarter,
-                 transient, choices, integrating, gammas)
+    return Study(inputs, runs, inner, settle, settle2, switch, input_pf, cc, arrays(inputs),
+                 quarter, transient, choices, integrating, gammas)
 
 
 # ---- Loop study ------------------------------------------------------------
@@ -606,12 +786,13 @@ def noise_model(inputs: Inputs, study_: "Study", corner: str) -> tuple:
     """White rms per sample and 1/f corner of the input-referred noise.
 
     The white part is kT/C of Cs1 and the sampled output noise of integrator 1
-    in its integrating phase from .noise, referred to the input through a1.
+    in its integrating phase from .noise, referred to the input as the summing
+    node's noise.
     """
     run = study_.runs["ota1", corner]
     temp = spice.corner(corner).temp
     thermal = ktc_inband_v2(inputs.cs1_pf, temp, inputs.osr) \
-        + study_.integrating[corner] / inputs.a1 ** 2 / inputs.osr
+        + study_.integrating[corner] * integrating_referral(inputs, study_.input_pf) / inputs.osr
     rms = math.sqrt(thermal * inputs.osr)
     white_density = rms ** 2 / (inputs.fs_mhz * 1e6 / 2)
     spread = math.log(inputs.band_hz / inputs.band_low_hz)
@@ -639,7 +820,7 @@ class LoopStudy:
     coefficients: list              # (a1, g2, h2, peak, amplitude, swing1, swing2)
     corners: dict                   # corner -> (peak, amplitude, swing1 / Vref)
     doubled: tuple
-    quarter: tuple                  # loop with slew / 4 and tau x 4 at ss_hot
+    quarter: tuple                  # loop with the quarter-tail ota1's own figures at ss_hot
     gain_sweep: list                # (gain dB, peak dB)
     crossing_range_v: float
     crossing: tuple                 # loop at ff_hot with the 1.62 V linear range
@@ -662,12 +843,10 @@ def loop_study(study_: "Study") -> LoopStudy:
         peak, amplitude = peak_sndr(loop)
         corners[corner] = (peak, amplitude, loop.record(amplitude).swing_first / loop.vref)
     doubled = peak_sndr(Loop(a1=2 * inputs.a1))
-    slow = study_.settle["ss_hot"]
-    run = study_.runs["ota1", "ss_hot"]
+    run = study_.quarter["ss_hot"]["run"]
     parasitic = (study_.input_pf + inputs.input_wiring_pf) / inputs.ci1_pf
-    quarter_first = Integrator(gain_db=run.gain_db, parasitic=parasitic,
-                               slew_v_per_us=2 * slow.slew_v_per_us / 4, tau_ns=4 * slow.tau_ns,
-                               window_ns=inputs.window_ns, range_v=run.linear_range_v)
+    slow = first_settling(inputs, run, study_.input_pf, study_.cc["ss_hot"])
+    quarter_first = integrator_model(inputs, run, slow, parasitic)
     quarter = peak_sndr(corner_loop(study_, "ss_hot", first=quarter_first))
     gain_sweep = [(gain, peak_sndr(Loop(first=Integrator(gain_db=gain),
                                         second=Integrator(gain_db=gain)))[0])
@@ -727,20 +906,21 @@ def report(study_: Study, loops: LoopStudy, resistance: dict) -> str:
     corners = list(study_.settle)
     hot = "ss_hot"
     signal = inputs.signal_power
+    referral = integrating_referral(inputs, study_.input_pf)
     ktc = ktc_inband_v2(inputs.cs1_pf, inputs.noise_temp_c, inputs.osr)
     alpha = noise_alpha(study_.runs["ota1", hot])
     beta = study_.settle[hot].beta
-    thermal = ota_inband_v2(inputs, alpha, beta, study_.cc[hot])
+    thermal = ota_inband_v2(inputs, alpha, beta, study_.cc[hot], study_.input_pf)
     flicker = max(study_.runs["ota1", name].inoise_v2 for name in corners)
     quantization = signal / 10 ** (loops.ideal[0] / 10)
-    total = quantization + ktc + thermal + flicker
+    first = Ota("ota1")
     out = [".. Generated by python3 -m modulator.sizing (make doc/sizing.rst); do not edit", "",
            "Hand sizing of the first stage", "=" * 30, "",
            "The first stage is sized in code before it is drawn. The sizing takes the system",
            "figures below, runs ngspice on the kit's models at the five corners of the",
-           "specification, and records each figure that the generators and the benches use.",
-           f"Every table in this document was made by {RUN}, which runs",
-           "``python3 -m modulator.sizing``; each table says which of its runs made it.", ""]
+           "specification on the schematics that modulator/ota.py writes, and records each",
+           "figure that the generators and the benches use. Every table in this document was",
+           f"made by {RUN}, which runs ``python3 -m modulator.sizing``.", ""]
 
     out += section(1, "System figures")
     out += ["The system figures below are the inputs of the sizing.", ""]
@@ -756,23 +936,33 @@ def report(study_: Study, loops: LoopStudy, resistance: dict) -> str:
 
     out += section(2, "Dynamic range and noise")
     worst = max(study_.integrating, key=study_.integrating.get)
-    integrating = study_.integrating[worst] / inputs.a1 ** 2 / inputs.osr
+    integrating = study_.integrating[worst] * referral / inputs.osr
     hand = hand_integrating_noise_v2(inputs, study_.runs["ota1", worst], study_.gammas[worst],
                                      study_.settle[worst].beta, study_.cc[worst],
-                                     spice.corner(worst).temp) / inputs.a1 ** 2 / inputs.osr
+                                     spice.corner(worst).temp) * referral / inputs.osr
     total = quantization + ktc + integrating + flicker
     out += ["The noise budget below is for the peak amplitude, in band, referred to the input.",
             "The ideal dynamic range is the paper's equation (1) and the kT/C term its equation",
             "(2) at 125 C. The ideal loop is the behavioural model of modulator/loop.py (2^15",
-            "samples, Hann window). The OTA's noise while integrator 1 integrates is the",
-            "integrated output noise of a .noise run of that configuration (Ci back to the",
-            "inputs, Cs and the next stage's load on them), divided by a1^2 and OSR. Two hand",
-            "figures stand beside it. The first is the architecture's estimate,",
-            f"2kT gamma (1 + alpha) / (beta Cc) with gamma = {inputs.gamma:.3f} (alpha = {alpha:.2f},",
-            f"beta = {beta:.3f} at ss_hot). The second takes the kit's own noise factors (table",
-            "below) and adds the second stage's kT/C-like term. The flicker term is the in-band",
-            "input noise of the ota1 .noise runs, the largest over the corners, from",
-            f"{inputs.band_low_hz:g} Hz to the band edge.", ""]
+            "samples, Hann window). The flicker term is the in-band input noise of the ota1",
+            f".noise runs, the largest over the corners, from {inputs.band_low_hz:g} Hz to the",
+            "band edge.", "",
+            "The OTA's noise while integrator 1 integrates is the integrated output noise of a",
+            ".noise run of that configuration (Ci back to the inputs, Cs and the next stage's",
+            "load on them). In that phase the summing node sees only capacitors, so its noise",
+            "is beta times the output noise. When phi2 ends, Cs1 leaves the node with Cs1",
+            "times that noise, and Ci1 passes a1 of it to the output. Referred to the input it",
+            f"is therefore the summing node's noise, beta^2 = {referral:.3f} of the output",
+            "noise, before the division by OSR. A 1 mV offset at the OTA's",
+            "input shows the rule: it moves each integration by a1 times 1 mV, one to one at",
+            "the input (tests/test_referral.py runs both this and a trnoise record). Dividing",
+            f"by a1^2 instead, as an earlier version of this sizing did, reads "
+            f"{db(1 / (referral * inputs.a1 ** 2)):.1f} dB too high.", "",
+            "Two hand figures stand beside the .noise figure. The first is the architecture's",
+            f"estimate, 2kT gamma (1 + alpha) / (beta Cc) with gamma = {inputs.gamma:.3f}",
+            f"(alpha = {alpha:.2f}, beta = {beta:.3f} at ss_hot), referred the same way. The",
+            "second takes the kit's own noise factors (table below) and adds the second",
+            "stage's kT/C-like term.", ""]
     out += table(["term", "power (V^2)", "under the signal (dB)"], [
         ["ideal dynamic range, L = 2, M = 48", "", f"{ideal_dynamic_range_db(inputs.order, inputs.osr):.1f}"],
         ["quantization, ideal loop", f"{quantization:.3g}", f"{db(signal / quantization):.1f}"],
@@ -785,13 +975,9 @@ def report(study_: Study, loops: LoopStudy, resistance: dict) -> str:
     out += ["The kit's nfet_01v8 model gives a drain thermal noise of about twice 4kT gm, three",
             "times the long-channel value, while its pfet_01v8 gives about 4kT gm. The table",
             "below is that ratio, gamma, for ota1's folding sinks and input pair at their",
-            "operating points, measured at 1 GHz. The nMOS folding sinks therefore carry most",
-            "of the first stage's noise, and the OTA's noise comes out 6 to 7 dB over the",
-            "architecture's estimate. The total above is taken at -6 dBFS with the ideal",
-            "loop's quantization noise and reads under 60 dB at ff_hot. The loop study of",
-            "section 10, with the .noise figures in the loop, peaks at -6 to -4 dBFS, where",
-            "the signal grows faster than the noise, and meets the 60 dB row with the margin",
-            "it states there.", ""]
+            "operating points, measured at 1 GHz, with the integrated output noise of the",
+            "integrating phase from .noise and by hand. The folding sinks run at a low gm/Id",
+            "(section 8), because their current is four times the pair's (section 6).", ""]
     out += table(["corner", "gamma, nfet sinks", "gamma, pfet pair", "output noise, .noise (V^2)",
                   "hand (V^2)"],
                  [[name, f"{study_.gammas[name]['nfet']:.2f}", f"{study_.gammas[name]['pfet']:.2f}",
@@ -801,12 +987,14 @@ def report(study_: Study, loops: LoopStudy, resistance: dict) -> str:
 
     out += section(3, "Capacitors")
     cc = ", ".join(f"{study_.cc[name]:.3f}" for name in ("tt", "ss_cold", "ff_cold"))
-    out += ["Cc is one cap_mim_m3_1 plate of "
-            f"{Ota('ota1').cc_side_um():g} um a side on each output of ota1 ({cc} pF at",
-            "typical, high and low capacitance). The integrator capacitors are arrays of",
-            "square unit capacitors, both halves of each integrator in common centroid",
-            "inside one ring of dummy units (sislay.primitives.MimArray). The kit's model adds",
-            "0.15 um to each side, so a 5 um unit is 53 fF and Cs1 0.42 pF; the ratios hold.", ""]
+    unit1, unit2 = first.sizes()["cap_unit_um"], Ota("ota2").sizes()["cap_unit_um"]
+    out += [f"Cc is {CC_UNITS} cap_mim_m3_1 units of {unit1:g} um a side on each output of ota1",
+            f"({cc} pF at typical, high and low capacitance) and of {unit2:g} um in ota2. Each",
+            "OTA's units, both halves of Cc and the two capacitors across the CMFB sense",
+            "halves, share one array in common centroid inside a ring of dummy units. The",
+            "integrator capacitors are arrays of the same kind (sislay.primitives.MimArray).",
+            "The kit's model adds 0.15 um to each side, so a 5 um unit is 53 fF and Cs1",
+            "0.42 pF; the ratios hold.", ""]
     out += table(["array", "unit (fF)", "unit side (um)", "units per half", "active grid",
                   "with the dummy ring"],
                  [[item.name, f"{item.unit_ff:g}", f"{item.side_um:g}",
@@ -834,23 +1022,40 @@ def report(study_: Study, loops: LoopStudy, resistance: dict) -> str:
     out += section(5, "OTA figures")
     out += ["The figures below come from the same runs: .ac open loop with the integrator's",
             f"load ({study_.runs['ota1', 'tt'].cload_pf:.2f} pF on each output of ota1,",
-            f"{study_.runs['ota2', 'tt'].cload_pf:.2f} pF of ota2), and a DC sweep",
-            "of the differential input for the linear range (gain within 6 dB of its peak).",
-            "The hand gain is the product of the two stages' gm/gds from the .op, and the hand",
-            "unity-gain frequency gm1 / (2 pi Cc).", ""]
+            f"{study_.runs['ota2', 'tt'].cload_pf:.2f} pF of ota2), and a 1 s ramp of the",
+            "differential input for the linear range (gain within 6 dB of its peak). The hand",
+            "gain is the product of the two stages' gm/gds from the .op, and the hand unity-gain",
+            "frequency gm1 / (2 pi Cc). The phase margin is the least over every unity crossing",
+            "of the open loop. The inner loop is the Ahuja loop (section 6) cut at the second",
+            "stage's gates, by Tian's method: its first crossing and its least margin.", ""]
     rows = []
     for ota in ("ota1", "ota2"):
         for name in corners:
             run = study_.runs[ota, name]
+            crossing, margin = study_.inner[ota, name]
             rows.append([ota, name, f"{run.gain_db:.1f}", f"{hand_gain_db(run):.1f}",
                          f"{run.ugf_mhz:.0f}",
                          f"{hand_ugf_mhz(run, cc_pf(Ota(ota), spice.corner(name))):.0f}",
-                         f"{run.pm_deg:.0f}", f"{run.linear_range_v:.2f}", f"{run.supply_ma:.3f}"])
+                         f"{run.pm_deg:.0f}", f"{crossing:.0f}", f"{margin:.0f}",
+                         f"{run.linear_range_v:.2f}", f"{run.supply_ma:.3f}"])
     out += table(["OTA", "corner", "gain (dB)", "hand (dB)", "UGF (MHz)", "hand (MHz)", "PM (deg)",
-                  "linear range (V)", "supply (mA)"], rows)
+                  "inner loop (MHz)", "inner PM (deg)", "linear range (V)", "supply (mA)"], rows)
 
-    out += section(6, "Settling")
-    out += ["The settling budget below takes each integrator's largest step (for the first, a1",
+    out += section(6, "Compensation and settling")
+    typical = study_.runs["ota1", "tt"].devices
+    out += ["Cc returns from each output to its folding node (Ahuja). That closes an inner",
+            "loop: output, Cc, folding node, nMOS cascode, first-stage output, second stage. It",
+            "crosses over near the outer loop's second pole, several hundred MHz, and its",
+            "margin is set by the return path's pole, the cascode's gm over the folding node's",
+            "capacitance plus Cc in series with the load. The cascodes therefore carry about",
+            f"four times the pair's current: {abs(typical['M5A']['id']) * 1e6:.0f} uA each at tt,",
+            f"with gm = {typical['M5A']['gm'] * 1e3:.2f} mS on short channels, where the first",
+            "sizing had 38 uA and 0.49 mS. The folding sinks that carry that current run at a",
+            "low gm/Id, and the second stage's gm is lowered by a longer driver channel, so",
+            "that the inner loop crosses over below the return pole. The inner loop keeps",
+            f"{min(margin for (_, _), (_, margin) in study_.inner.items()):.0f} degrees or more at "
+            "every corner (section 5).", "",
+            "The settling budget below takes each integrator's largest step (for the first, a1",
             "times twice the reference), slews it at the tail current over Cc, and settles the rest",
             "linearly to 0.1 % with the closed-loop time constant of beta times the unity-gain",
             f"frequency. The window is {inputs.window_ns:g} ns. The specification's settling",
@@ -866,26 +1071,32 @@ def report(study_: Study, loops: LoopStudy, resistance: dict) -> str:
     out += ["A transient of ota1 in integrator 1's integrating phase checks the budget: Ci",
             "back to the inputs, Cs on them, Cs2 and wiring as the load, and the summing nodes",
             "held at VCMI through 1 TOhm. Both bottom plates step by the reference in opposite",
-            "directions for the full-scale step; for the common-mode kick both step by",
-            f"{KICK_V} V together, and the output common mode must come back to VCM. The two",
-            "rows after the chosen design are the alternatives that the same runs rejected.", ""]
+            "directions for the full-scale step. For the common-mode kick both step by",
+            f"{KICK_V} V together, and the output common mode must come back to VCM and stay",
+            f"there; the table gives it at the end of {KICK_NS} ns and the value farthest from",
+            "that over the last 100 ns. The rows after the chosen design are the alternatives",
+            "that the same runs rejected.", ""]
 
     def shown(value):
         return "no" if value is None else f"{value:.1f}"
 
-    rows = [["chosen: Miller, VCMI " + f"{inputs.vcmi_v:g} V"]
-            + [f"{shown(study_.transient[name][0])} / {study_.transient[name][1]:.2f}"
-               for name in corners]]
-    rows += [[label] + [f"{shown(values[name][0])} / {values[name][1]:.2f}" for name in corners]
+    def cell(values):
+        settled, end, farthest = values
+        return f"{shown(settled)} / {end:.2f} / {farthest:.2f}"
+
+    rows = [["chosen: Ahuja, VCMI " + f"{inputs.vcmi_v:g} V"]
+            + [cell(study_.transient[name]) for name in corners]]
+    rows += [[label] + [cell(values[name]) for name in corners]
              for label, values in study_.choices.items()]
-    out += table(["integrator 1, settled (ns) / common mode after the kick (V)"] + corners, rows)
-    out += ["Returning Cc to the folding node (Ahuja's compensation) rings: with the Cc that the",
-            "noise budget needs, the inner loop through the cascode crosses over above the",
-            "folding node's pole, the open-loop gain comes back above 0 dB near 600 MHz, and",
-            "the step settles in about 30 ns. Cc with a nulling resistor into the first-stage",
-            "output settles well inside the window. With VCMI at 0.35 V a common-mode kick",
-            "pushes the tail out of saturation at ss_cold; the first stage then loses its",
-            "balance and the outputs latch at the supply. VCMI is therefore 0.25 V.", ""]
+    out += table(["integrator 1: settled (ns) / kick end (V) / farthest (V)"] + corners, rows)
+    out += ["Miller compensation with a nulling resistor into the first-stage output would",
+            "settle as well, but the specification names Ahuja's, which also keeps Cc's supply",
+            "path away from the first-stage output. The common-mode loop runs through the",
+            "sense halves, whose megaohms with the CMFB pair's gates make a pole under 1 MHz,",
+            "and the capacitors across the halves hold its phase; the row without them shows",
+            "what they prevent. With VCMI at 0.35 V the kick no longer latches this OTA, as it",
+            "did the first sizing's at ss_cold; VCMI stays 0.25 V, as the architecture sets it,",
+            "which leaves the tail 0.1 V more (section 4).", ""]
 
     out += section(7, "Gain")
     out += ["The loop model with both integrators at the gain below and no other fault gives",
@@ -901,12 +1112,12 @@ def report(study_: Study, loops: LoopStudy, resistance: dict) -> str:
                   for name, (simulated, corrected) in resistance.items()])
 
     out += section(8, "Devices")
-    out += ["The ota1 devices are listed below with their current and gm/Id at three corners",
-            "and their least saturation margin over all five, from the .op runs.", ""]
+    out += ["The ota1 devices are listed below by their role, with their current and gm/Id at",
+            "three corners and their least saturation margin over all five, from the .op runs.",
+            "A device drawn as two halves of a pair in parallel (the tail and the bias diodes)",
+            "is one row.", ""]
     rows = []
-    first = Ota("ota1")
-    for name, group, *_ in NETLIST:
-        kind, width, length, fingers = first.size(group)
+    for name, kind, width, length, fingers, _ in first.device_table():
         typical = study_.runs["ota1", "tt"].devices[name]
         ratios = [study_.runs["ota1", corner].devices[name] for corner in ("tt", "ss_cold", "ff_hot")]
         least = min(study_.runs["ota1", corner].margin(name) for corner in corners)
@@ -929,32 +1140,31 @@ def report(study_: Study, loops: LoopStudy, resistance: dict) -> str:
     rows.append(["total", f"{ota1 + ota2 + rest:.3f}", ""])
     out += table(["item", "current (mA)", "source"], rows)
     array_area = sum(drawn_array(item).outline().area() for item in study_.arrays) / 1e6
-    ota_area = 4 * (device_area_um2(Ota("ota1")) + device_area_um2(Ota("ota2")))
-    cc_area = 2 * (Ota("ota1").cc_side_um() ** 2 + Ota("ota2").cc_side_um() ** 2) * 1.2
-    out += ["The area estimate below takes the capacitor arrays as sislay draws them, four",
-            "times the gate and diffusion area of the two OTAs for their wiring and rings, and Cc.",
-            "The rest of the architecture's area budget is carried over. The specification",
-            "allows 0.2 mm2.", ""]
+    ota_area = sum(part.outline().area() for label in ("ota1", "ota2")
+                   for part in Ota(label).parts().values()) / 1e6
+    out += ["The area estimate below takes the integrators' capacitor arrays and the OTAs'",
+            "parts as sislay draws them, each in its own ring, without the OTAs' wiring and",
+            "deep n-well rings. The rest of the architecture's area budget is carried over. The",
+            "specification allows 0.2 mm2.", ""]
     rows = [["capacitor arrays with dummy rings", f"{array_area / 1e6:.4f}", "drawn"],
-            ["two OTAs", f"{ota_area / 1e6:.4f}", "estimate"],
-            ["Cc plates", f"{cc_area / 1e6:.4f}", "estimate"],
+            ["two OTAs' parts", f"{ota_area / 1e6:.4f}", "drawn"],
             ["switches, comparator, latch, clock, DNW rings, routing", "0.0640", "budget"]]
-    rows.append(["total", f"{(array_area + ota_area + cc_area) / 1e6 + 0.064:.4f}", ""])
+    rows.append(["total", f"{(array_area + ota_area) / 1e6 + 0.064:.4f}", ""])
     out += table(["item", "area (mm2)", "source"], rows)
 
     out += section(10, "Loop study")
     out += ["The coefficients keep h2 = 2 g2 a1, so the noise transfer function is",
             "(1 - z^-1)^2 for each choice and the peak SQNR does not move. a1 sets the first",
-            "integrator's swing and, as 1/a1^2, the OTA noise referred to the input. The table",
-            "below is the ideal loop.", ""]
+            "integrator's swing. The table below is the ideal loop.", ""]
     out += table(["a1", "g2", "h2", "peak SQNR (dB)", "at (dBFS)", "swing 1 (Vref)", "swing 2 (Vref)"],
                  [[f"{a1:.3f}", f"{g2:.2f}", f"{h2:.3f}", f"{peak:.1f}", f"{amplitude:g}",
                    f"{one:.2f}", f"{two:.2f}"] for a1, g2, h2, peak, amplitude, one, two in loops.coefficients])
     out += ["The sound design at each corner takes both OTAs' gain, slew rate, time constant and",
             "linear range from the tables above, and as input noise the kT/C of Cs1, the .noise",
-            "figure of integrator 1 integrating and the OTA's flicker noise, at the corner's",
-            "temperature. Its peak SNDR and the first integrator's swing at the peak are",
-            "below, against the linear range of ota1.", ""]
+            "figure of integrator 1 integrating referred as in section 2, and the OTA's flicker",
+            "noise, at the corner's temperature. Its peak SNDR and the first integrator's swing",
+            "at the peak are below, against the linear range of ota1. The design target is",
+            "62 dB or more at every corner in this model, which holds 2 dB for extraction.", ""]
     out += table(["corner", "peak SNDR (dB)", "at (dBFS)", "swing 1 (V)", "linear range (V)"],
                  [[name, f"{peak:.1f}", f"{amplitude:g}", f"{swing * inputs.vref_v:.2f}",
                    f"{study_.runs['ota1', name].linear_range_v:.2f}"]
@@ -969,17 +1179,21 @@ def report(study_: Study, loops: LoopStudy, resistance: dict) -> str:
         ["ota1 tail cut to a quarter, .op at ss_hot",
          f"tail {quarter['tail_ua']:.0f} uA, outputs at {quarter['out_cm_v']:.2f} V, folding "
          f"nodes at {quarter['fold_v']:.2f} V, DC gain {quarter['gain_db']:.0f} dB"],
-        ["the same if the OTA only slowed (slew / 4, tau x 4) at ss_hot",
+        ["the same, integrator 1 transient at each corner (ns)",
+         ", ".join(f"{name} {'no' if item['settle_ns'] is None else format(item['settle_ns'], '.1f')}"
+                   for name, item in study_.quarter.items())],
+        ["loop with the quarter-tail ota1's own figures at ss_hot",
          f"peak {loops.quarter[0]:.1f} dB at {loops.quarter[1]:g} dBFS"],
         ["ota1 linear range at ff_hot and 1.62 V", f"{loops.crossing_range_v:.2f} V"],
         ["loop at ff_hot with that range",
          f"peak {loops.crossing[0]:.1f} dB at {loops.crossing[1]:g} dBFS"]])
-    out += ["Slowing the OTA by four alone would cost less than the margin, as the design",
-            "review expected. Cutting ota1's tail to a quarter does more in this OTA: the",
-            "folding sinks still draw their full current, the first stage loses its balance,",
-            "and both outputs go to the supply at every corner, so the tail fault fails",
-            "settling and SNDR by construction. At the 1.62 V crossing the first integrator's",
-            "peak swing exceeds ota1's linear range; the crossing study takes it up.", ""]
+    out += ["A quarter tail leaves this OTA biased: the CMFB steers enough of the pMOS",
+            "sources to take up the 30 uA a side that the pair no longer carries, so the",
+            "outputs stay near VCM and the gain stays high. The fault slows the OTA instead,",
+            "which the settling row sees; how much SNDR it costs is the loop model's row",
+            "above, against the margin of the sound design (design review DR6). The crossing",
+            "study takes up the first integrator's peak swing against ota1's linear range at",
+            "the 1.62 V crossing.", ""]
     return "\n".join(out)
 
 

@@ -13,8 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "stage1.limits.toml"
 FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)\s*$", re.M)
-FAILED = re.compile(r"^(Error|.*error on line|.*unknown subckt|.*could not find a valid modelname)",
-                    re.M | re.I)
+FAILED = re.compile(r"^(Error|.*error on line|.*unknown subckt|.*could not find a valid modelname"
+                    r"|.*timestep too small)", re.M | re.I)
 
 
 class SpiceError(RuntimeError):

@@ -20,9 +20,8 @@ def check_kit(kit: str):
         raise BuildError(f"PDK_ROOT ({root or 'unset'}) holds no {tech.PROCESS}")
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m sislay.build",
-                                     description="Write SPICE, GDS and LEF of the gallery cells.")
+def main(argv=None, cells=CELLS, prog="python -m sislay.build", what="the gallery cells") -> int:
+    parser = argparse.ArgumentParser(prog=prog, description=f"Write SPICE, GDS and LEF of {what}.")
     parser.add_argument("--out", default="build", help="folder for spice/, gds/ and lef/")
     parser.add_argument("--views", action="store_true",
                         help="write only the committed views (spice/ and lef/)")
@@ -31,12 +30,12 @@ def main(argv=None) -> int:
     views = ("spice", "lef") if args.views else ("spice", "gds", "lef")
     try:
         check_kit(args.kit)
-        for cell in CELLS:
+        for cell in cells:
             cell.write(args.out, views)
     except (BuildError, ValueError) as error:
         print(f"build: {error}", file=sys.stderr)
         return 1
-    print(f"build: {len(CELLS)} cells written to {args.out}")
+    print(f"build: {len(cells)} cells written to {args.out}")
     return 0
 
 

@@ -32,11 +32,18 @@ CUTS = {
     ("met1", "met2"): CutRule("via", "met1", "met2", rule("via_size"), rule("via_space"),
                               rule("m1_enc_via"), rule("m1_enc_via_one"),
                               rule("m2_enc_via"), rule("m2_enc_via_one")),
+    ("met2", "met3"): CutRule("via2", "met2", "met3", rule("via2_size"), rule("via2_space"),
+                              rule("m2_enc_via2"), rule("m2_enc_via2_one"),
+                              rule("m3_enc_via2"), rule("m3_enc_via2")),
+    ("met3", "met4"): CutRule("via3", "met3", "met4", rule("via3_size"), rule("via3_space"),
+                              rule("m3_enc_via3"), rule("m3_enc_via3_one"),
+                              rule("m4_enc_via3"), rule("m4_enc_via3")),
 }
 
-STACK = ("li1", "met1", "met2")
+STACK = ("li1", "met1", "met2", "met3", "met4")
 MIN_AREA = {layer: round(tech.RULES[key].value_um * 1e6)
-            for layer, key in (("li1", "li_area"), ("met1", "m1_area"), ("met2", "m2_area"))}
+            for layer, key in (("li1", "li_area"), ("met1", "m1_area"), ("met2", "m2_area"),
+                               ("met3", "m3_area"), ("met4", "m4_area"))}
 
 
 def snap(value: float) -> int:
@@ -174,6 +181,9 @@ def via_pad(shapes: Shapes, lower: str, upper: str, x: int, y: int,
 def via_stack(shapes: Shapes, bottom: str, top: str, x: int, y: int,
               vertical: tuple = ()) -> dict:
     """Cuts from one metal up to another at one point; returns the pads drawn."""
+    if bottom not in STACK or top not in STACK or STACK.index(bottom) >= STACK.index(top):
+        raise ValueError(f"no via stack from {bottom!r} up to {top!r}: the layers go "
+                         f"{', '.join(STACK)}")
     start, stop = STACK.index(bottom), STACK.index(top)
     pads = {}
     for lower, upper in zip(STACK[start:stop], STACK[start + 1:stop + 1]):

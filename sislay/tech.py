@@ -144,8 +144,11 @@ RULES = {
     "m3_enc_via3":           Rule(0.06, "via3.4", "klayout"),
     "m3_enc_via3_one":       Rule(0.09, "via3.5", "klayout"),
     "m4_enc_via3":           Rule(0.065, "m4.3", "klayout"),
+    "m3_area":               Rule(0.24, "m3.6", "klayout"),
     "m4_width":              Rule(0.3, "m4.1", "klayout"),
     "m4_space":              Rule(0.3, "m4.2", "klayout"),
+    "m4_area":               Rule(0.24, "m4.4a", "klayout"),
+    "dnwell_nwell_space":    Rule(4.5, "nwell.7", "magic"),
     # MiM capacitor
     "capm_width":            Rule(1.0, "capm.1", "klayout"),
     "capm_space":            Rule(0.84, "capm.2a", "klayout"),

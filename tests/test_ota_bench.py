@@ -82,10 +82,15 @@ def test_deck_prints_every_figure_of_both_otas(bench):
     assert re.search(r"^ota2_offset_uv = \S+$", log, re.M)
 
 
+def leaf_mosfets(ota) -> int:
+    """MOSFET instances of the OTA's schematic, dummies included, one per line."""
+    return sum(1 for part in ota.parts().values() for line in part.devices() if "fet_01v8" in line)
+
+
 def test_listing_holds_every_device_of_each_ota(bench):
     devices = ota_post.parse_devices((bench["folder"] / ota_post.DEVICES).read_text())
     for ota in OTAS:
-        assert len(ota_post.cell_devices(devices, f"x{ota.label}")) == len(ota.device_names())
+        assert len(ota_post.cell_devices(devices, f"x{ota.label}")) == leaf_mosfets(ota)
 
 
 @pytest.mark.parametrize("index", [0, 1], ids=["ota1", "ota2"])
@@ -120,10 +125,10 @@ def test_linear_range_against_the_sizing_sweep(bench, sized, index):
 
 
 def test_ugf_against_its_hand_value(bench, sized):
-    """gm1 / (2 pi Cc) with Cc from the plate; the pole of the load lowers the
-    measured figure by about a tenth (doc/sizing.rst, section 5)."""
+    """gm1 / (2 pi Cc) with Cc from its MiM units; with Cc returned to the folding
+    node the first crossing lies within a tenth of it (doc/sizing.rst, section 5)."""
     hand = sizing.hand_ugf_mhz(sized[0], sizing.cc_pf(OTAS[0], spice.corner("tt")))
-    assert 0.8 * hand < bench["figures"]["ota1_ugf_mhz"][0] < hand
+    assert 0.9 * hand < bench["figures"]["ota1_ugf_mhz"][0] < 1.1 * hand
 
 
 # ---- Phase margin ----------------------------------------------------------
@@ -312,3 +317,17 @@ def test_missing_ota_fails(run_copy):
     listing.write_text("".join(block for block in blocks if not block.startswith("m.xota2.")))
     log.write_text(log.read_text() + "ota2_offset_uv = 0\n")
     assert_fails(run_copy, "lists no device of ota2")
+
+
+# ---- Starting values -------------------------------------------------------
+
+
+@pytest.mark.parametrize("deck, instances", [("ota.sp", ("xota1", "xota2")), ("psrr.sp", ("xdut",))])
+def test_decks_start_from_the_otas_start_values(deck, instances):
+    """Each deck's nodesets are modulator.ota.START_V, for every OTA it holds."""
+    from modulator.ota import START_V
+    text = (ROOT / "benches" / deck).read_text().replace("\n+", " ")
+    found = dict(re.findall(r"v\((\w+\.\w+)\)=([-\d.e]+)", text))
+    for instance in instances:
+        for node, value in START_V.items():
+            assert float(found[f"{instance}.{node.lower()}"]) == pytest.approx(value)

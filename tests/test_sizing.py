@@ -79,15 +79,42 @@ def test_hand_unity_gain_frequency_against_ac(ota1_tt):
 
 
 def test_ota_noise_against_noise_analysis(ota1_hot):
-    """Integrator 1's output noise while it integrates, .noise against the hand figure (DR10)."""
+    """Integrator 1's input-referred noise while it integrates (DR10, R1).
+
+    The .noise output of the integrating configuration, referred to the input as
+    the summing node's noise, against a route that shares no formula with it: the
+    OTA's own input-referred white density from an open-loop .noise run over the
+    closed loop's noise bandwidth, pi/2 beta times the unity-gain frequency, with
+    the second stage's output noise by hand referred the same way. The two read
+    1.27 apart at ss_hot, so the window catches a factor of 2 either way.
+    """
     ota = Ota("ota1")
-    simulated = sizing.integrating_noise_v2(ota, INPUTS, HOT)
+    input_pf = sizing.input_capacitance_pf(ota)
+    referral = sizing.integrating_referral(INPUTS, input_pf)
+    referred = sizing.integrating_noise_v2(ota, INPUTS, HOT) * referral
+    density = sizing.input_noise_density(ota, INPUTS, HOT, 20e6)
+    settle = sizing.first_settling(INPUTS, ota1_hot, input_pf, sizing.cc_pf(ota, HOT))
+    bandwidth = math.pi / 2 * settle.beta * ota1_hot.ugf_mhz * 1e6
     gammas = {"nfet": sizing.gamma_eff(ota, ota1_hot, "M3A", HOT),
               "pfet": sizing.gamma_eff(ota, ota1_hot, "M1A", HOT)}
-    cc = sizing.cc_pf(ota, HOT)
-    settle = sizing.first_settling(INPUTS, ota1_hot, sizing.input_capacitance_pf(ota), cc)
-    hand = sizing.hand_integrating_noise_v2(INPUTS, ota1_hot, gammas, settle.beta, cc, HOT.temp)
-    assert 0.5 < simulated / hand < 2.0
+    second = sizing.second_stage_noise_v2(INPUTS, ota1_hot, gammas, settle.beta, HOT.temp)
+    hand = density ** 2 * bandwidth + second * referral
+    assert 0.75 < referred / hand < 1.8
+
+
+def test_referral_is_the_summing_nodes_share():
+    """beta^2 of the output noise, where the first sizing took 1/a1^2 (R1).
+
+    With the first sizing's 0.113 pF of input capacitance beta is 0.692, and the
+    first sizing read the integrating noise 1/(a1 beta)^2 = 18.8 times too high.
+    """
+    input_pf = 0.113
+    beta = INPUTS.ci1_pf / (INPUTS.ci1_pf + INPUTS.cs1_pf + input_pf + INPUTS.input_wiring_pf)
+    assert beta == pytest.approx(0.692, abs=0.001)
+    referral = sizing.integrating_referral(INPUTS, input_pf)
+    assert referral == pytest.approx(beta ** 2)
+    assert 1 / (referral * INPUTS.a1 ** 2) == pytest.approx(18.8, rel=0.01)
+    assert sizing.integrating_referral(INPUTS, 0.2) < referral
 
 
 def test_noise_factor_bench_reads_one_on_a_resistor():
@@ -104,9 +131,10 @@ def test_settling_budget_against_transient(ota1_tt):
     ota = Ota("ota1")
     budget = sizing.first_settling(INPUTS, ota1_tt, sizing.input_capacitance_pf(ota),
                                    sizing.cc_pf(ota, TT))
-    simulated, common_mode = sizing.integrator_transient(ota, INPUTS, TT)
+    simulated, common_mode, farthest = sizing.integrator_transient(ota, INPUTS, TT)
     assert 0.5 < simulated / budget.settle_ns < 2.0
     assert common_mode == pytest.approx(INPUTS.vcm_v, abs=0.05)
+    assert farthest == pytest.approx(INPUTS.vcm_v, abs=0.05)
 
 
 # ---- Figures computed from ngspice output ----------------------------------
@@ -165,11 +193,15 @@ def test_cm_resistor_against_its_sheet_value():
 # ---- Design review cases ---------------------------------------------------
 
 
-def test_quarter_tail_rails_the_outputs():
-    """The tail fault leaves the folding sinks at full current: no gain at ss_hot (DR6)."""
-    figures = sizing.quarter_tail(Ota("ota1", tail_units=2), INPUTS, HOT)
-    assert figures["out_cm_v"] > 1.7
-    assert figures["gain_db"] < 0
+def test_quarter_tail_slows_the_ota(ota1_hot):
+    """DR6: a quarter tail keeps the OTA biased, because the CMFB takes up the 30 uA a side
+    that the pair no longer carries, and slows integrator 1 at ss_hot."""
+    figures = sizing.quarter_tail(Ota("ota1", tail_units=sizing.QUARTER), INPUTS, HOT)
+    sound_tail = abs(ota1_hot.devices["MT"]["id"]) * 1e6
+    assert figures["tail_ua"] / sound_tail == pytest.approx(0.25, abs=0.03)
+    assert figures["out_cm_v"] == pytest.approx(INPUTS.vcm_v, abs=0.15)
+    sound = sizing.integrator_step_ns(Ota("ota1"), INPUTS, HOT)
+    assert figures["settle_ns"] is None or figures["settle_ns"] > sound
 
 
 def test_sound_ota_keeps_its_tail_in_saturation(ota1_tt):
@@ -211,3 +243,100 @@ def test_unity_crossings_find_a_second_crossing():
 def test_unity_crossings_refuse_a_bad_sweep(rows):
     with pytest.raises(spice.SpiceError):
         sizing.unity_crossings(rows)
+
+
+# ---- Inner loop, common-mode kick and merged devices -----------------------
+
+
+def test_loop_probe_reads_a_known_loop():
+    """Tian's two runs on a transconductor and an RC, with a load across the cut."""
+    deck = "\n".join([
+        "* known loop", ".param inject_v=1 inject_i=0",
+        "G1 A 0 Y 0 1m", "R1 A 0 10k", "C1 A 0 1p", "Rs A X 2k",
+        "Vcut X Y dc 0 ac {inject_v}", "Iinj 0 X dc 0 ac {inject_i}", "Ry Y 0 5k",
+        ".control", *sizing.tian_lines("x", "vcut"), ".endc", ".end"])
+    rows = np.array(spice.run(deck, TT, files=("loop.txt",))["loop.txt"])
+    frequency, gain, phase = rows[:, 0], rows[:, 1], rows[:, 3]
+
+    # gm (R1 || C1 || (Rs + Ry)) Ry / (Rs + Ry), with its pole
+    resistance = 1 / (1 / 10e3 + 1 / 7e3)
+    hand = 1e-3 * resistance * 5e3 / 7e3 / np.sqrt(1 + (2 * np.pi * frequency * resistance * 1e-12) ** 2)
+    angle = -np.degrees(np.arctan(2 * np.pi * frequency * resistance * 1e-12))
+    low = frequency < 1e9
+    assert 10 ** (gain[low] / 20) == pytest.approx(hand[low], rel=0.01)
+    assert phase[low] == pytest.approx(angle[low], abs=1.0)
+
+
+def test_cutting_the_inner_loop_needs_the_second_stage():
+    class Garbled:
+        name = "ota1"
+        label = "ota1"
+
+        def spice(self):
+            return Ota("ota1").spice().replace("Xdrivers", "Xsecond")
+
+        def parts(self):
+            return Ota("ota1").parts()
+
+    with pytest.raises(spice.SpiceError, match="cannot be cut"):
+        sizing.cut_inner_loop(Garbled())
+    text = sizing.cut_inner_loop(Ota("ota1"))
+    assert "Xdrivers OUTP OUTN GA GB SR AVSS" in text and "Vcut_a YA GA" in text
+
+
+def kick(values, end=0.9):
+    time = np.linspace(0, 300e-9, 301)
+    return [[t, 0.0, t, v] for t, v in zip(time, list(values) + [end] * (301 - len(values)))]
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
+def test_kick_common_mode_finds_the_farthest(sign):
+    ring = [0.9] * 200 + [0.9 + sign * 0.02, 0.9 - sign * 0.05, 0.9 + sign * 0.01] + [0.9] * 10
+    assert sizing.kick_common_mode(kick(ring)) == pytest.approx(0.9 - sign * 0.05)
+
+
+def test_kick_common_mode_of_a_quiet_end():
+    assert sizing.kick_common_mode(kick([1.2] * 100)) == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("rows", [[], [[0.0, 0.0, 0.0, 0.9]] * 3,
+                                  kick([float("nan")] * 250)], ids=["empty", "short", "nan"])
+def test_kick_common_mode_refuses_a_bad_record(rows):
+    with pytest.raises(spice.SpiceError):
+        sizing.kick_common_mode(rows)
+
+
+def test_merged_op_adds_currents_and_keeps_voltages():
+    figures = {}
+    for index, (current, vds) in enumerate(((-40e-6, -0.5), (-41e-6, -0.6))):
+        for item, value in (("id", current), ("gm", 1e-3), ("gds", 1e-6), ("vds", vds),
+                            ("vdsat", -0.1), ("vgs", -1.0), ("vth", -0.5)):
+            figures[f"op_MT_{index}_{item}"] = value
+    merged = sizing.merged_op(figures, "MT", 2)
+    assert merged["id"] == pytest.approx(-81e-6)
+    assert merged["gm"] == pytest.approx(2e-3)
+    assert merged["vds"] == -0.5
+    with pytest.raises(KeyError):
+        sizing.merged_op(figures, "MT", 3)
+
+
+def test_a_run_that_stops_short_is_a_failure():
+    """ngspice prints 'Timestep too small' and ends the transient early."""
+    assert spice.FAILED.search("doAnalyses: TRAN:  Timestep too small; time = 6.25e-07")
+    assert spice.FAILED.search("Error: no such vector")
+    assert not spice.FAILED.search("Note: Simulation executed from .control section")
+
+
+def test_an_ota_deck_gets_a_second_start_and_no_third():
+    """A deck whose start values stop ngspice runs once more without them; one that
+    fails either way fails. A start value that ngspice cannot read stands in for one
+    that leads the solver astray."""
+    body = ["Vdd A 0 1", "Xdut A B divider", ".subckt divider A B", "R1 A B 1k", "R2 B 0 1k",
+            ".ends divider"]
+    control = [".control", "op", "let value = v(b)", "echo half = $&value", ".endc", ".end"]
+    start = ".nodeset v(xdut.b)=garbled"
+    deck = "\n".join(["* second start", *body, start, *control])
+    assert sizing.run_ota_deck(deck, TT, ["half"])["half"] == pytest.approx(0.5)
+    broken = deck.replace("R2 B 0 1k", "R2 B 0 1k\nBbad B 0 i=v(nowhere)")
+    with pytest.raises(spice.SpiceError, match="own start"):
+        sizing.run_ota_deck(broken, TT, ["half"])

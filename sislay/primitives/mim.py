@@ -82,7 +82,8 @@ class MimArray(Cell):
 
     Group g has its top plates on TOPg (met4 spine at the left) and its bottom
     plates on BOTg (met1 spine at the right). Dummy units have both plates on
-    DUM. Each unit's top plate is reached through its own via3 array.
+    DUM, whose spines lie next to the array on both sides. Each unit's top
+    plate is reached through its own via3 array.
     """
 
     prefix = "mimarray"
@@ -131,9 +132,17 @@ class MimArray(Cell):
                 group = inner.get((row - 1, column - 1), -1)
                 group_of[row, column] = group if group >= 0 else len(nets) - 1
 
-        # channel above each row: top tracks low, bottom tracks high
-        top_nets = sorted({nets[group][0] for group in group_of.values()})
-        bottom_nets = sorted({nets[group][1] for group in group_of.values()})
+        # channel above each row: top tracks low, bottom tracks high. The dummy net's
+        # spines lie next to the array. Its bottom track lies in the middle of the
+        # others, which stand in mirrored order on either side (BOT2, BOT1, DUM, BOT4,
+        # BOT3 from the deepest), so that the first and the last group both run beside
+        # it, and the second and the last but one at the two ends.
+        top_nets = sorted({nets[group][0] for group in group_of.values()},
+                          key=lambda net: (net != DUMMY, net))
+        named = sorted({nets[group][1] for group in group_of.values()} - {DUMMY})
+        half = len(named) // 2
+        bottom_nets = named[:half][::-1] + [DUMMY] + named[half:][::-1]
+        spine_order = [DUMMY, *named]
         top_zone = PLATE_GAP + len(top_nets) * TRACK3_PITCH
         channel = top_zone + PLATE_GAP + len(bottom_nets) * TRACK2_PITCH + TRACK2_PITCH
         pitch_x = w + 2 * PLATE + PLATE_GAP
@@ -184,7 +193,7 @@ class MimArray(Cell):
         spine_x = {net: left - index * (SPINE4 + rule("m4_space") + 100)
                    for index, net in enumerate(top_nets)}
         bottom_x = {net: right + index * (SPINE1 + rule("m1_space") + 100)
-                    for index, net in enumerate(bottom_nets)}
+                    for index, net in enumerate(spine_order)}
         low = bottom_track_y(0, bottom_nets[0]) - TRACK2_PITCH
         high = top_track_y(rows - 1, top_nets[-1]) + TRACK3_PITCH
         spines = {}

@@ -8,18 +8,24 @@ import klayout.db as kdb
 
 from sislay import tech
 from sislay.cell import Cell, Port, choice, count, length_um, ratios
-from sislay.devices import STRIP, STRIP_METAL, Gate, mos_row, tie_heads
-from sislay.geometry import Shapes, via_pad, via_stack
-from sislay.primitives.guard_ring import RING_CLEAR, GuardRing, ring_around
+from sislay.devices import STRIP, STRIP_METAL, TAP_WIDTH, Gate, mos_row, tie_heads
+from sislay.geometry import Shapes, cut_array, via_pad, via_stack
+from sislay.primitives.guard_ring import RING_CLEAR, RING_WIDTH, GuardRing, ring_around
 
 BUS = tech.RULES["via_size"].nm + 2 * tech.RULES["m2_enc_via"].nm
 BUS_PITCH = BUS + tech.RULES["m2_space"].nm
+STACK_PITCH = BUS_PITCH + 2 * tech.GRID_NM      # room for a via2 pad, taller than a bus
 VIA_REACH = tech.RULES["via_size"].nm // 2 + tech.RULES["m1_enc_via_one"].nm
 TRACK_PITCH = 2 * VIA_REACH + tech.RULES["m1_space"].nm   # strips from both rows meet here
 ISLAND_GAP = 300            # diffusion gap between two cascode branches
 ROW_GAP = 300               # mirror row top to the first track, cascode row to the last
 STRAP_GAP = 600             # the gate strap to the rows
 JUMPER_PITCH = STRIP_METAL + tech.RULES["m1_space"].nm + 2 * tech.GRID_NM
+TAP_GAP = 300               # a row's diffusion to the p-tap strip beside it
+TAP_END = 200               # strip contacts to the ring's inner edge
+
+assert TAP_GAP >= tech.RULES["difftap_space"].nm
+assert TAP_GAP - tech.RULES["poly_endcap"].nm >= tech.RULES["poly_tap_space"].nm
 
 
 def interleave(counts: list) -> list:
@@ -30,6 +36,26 @@ def interleave(counts: list) -> list:
     return [group for _, group, _ in sorted(keyed)]
 
 
+def tap_across(shapes: Shapes, inner: kdb.Box, bottom: int):
+    """A p-tap strip across the ring, from bottom upwards.
+
+    Inside a DNW, Magic builds a p-well only around tap and n-diffusion, so the
+    mirror row and the cascode islands need taps of their own within reach. A
+    strip carries licon and li1 but no met1, because the strips of both rows,
+    the jumpers and the gate strap cross it on met1; it joins the ring's sides
+    on tap and li1.
+    """
+    width = tech.nm(RING_WIDTH)
+    strip = kdb.Box(inner.left - width, bottom, inner.right + width, bottom + TAP_WIDTH)
+    shapes.add("tap", strip)
+    enc = tech.RULES["implant_enc_diff"].nm
+    shapes.add("psdm", strip.enlarged(enc, enc))
+    shapes.add("li1", strip)
+    room = kdb.Box(inner.left + TAP_END, strip.bottom, inner.right - TAP_END, strip.top)
+    cut_array(shapes, "licon", room, tech.RULES["licon_size"].nm, tech.RULES["licon_space"].nm,
+              0, tech.RULES["tap_enc_licon_one"].nm)
+
+
 @dataclass(frozen=True)
 class CurrentMirror(Cell):
     """A reference branch and outputs of integer ratios, every branch cascoded.
@@ -38,9 +64,18 @@ class CurrentMirror(Cell):
     interleaved on one diffusion with shorted dummies at both ends. Their gates
     tie to IN, the drain of the reference cascode (wide-swing connection); the
     cascode gates come out on CG. Each branch's cascodes sit on a diffusion of
-    their own above the mirror row. With taps "all", each output's node between
-    its mirror devices and its cascodes comes out too (X1 to Xn), as a folded
-    cascode needs.
+    their own above the mirror row. An nfet mirror has a p-tap strip above its
+    mirror row and one under its cascode row, so that both rows keep a body tap
+    inside a DNW. With taps "all", each output's node between its mirror
+    devices and its cascodes comes out too (X1 to Xn), as a folded cascode
+    needs.
+
+    The reference sits in the middle of the outputs: its cascode island between
+    theirs, its drain bus between theirs, and its two tracks between the rows
+    under the outputs' lower tracks and over them. With an even number of
+    outputs a second CG bus closes the stack of drain buses, so that the
+    outputs pair off with alike neighbours (OUT1 between CG and IN, OUT2
+    between IN and CG).
     """
 
     prefix = "currentmirror"
@@ -98,6 +133,21 @@ class CurrentMirror(Cell):
         """Units of two fingers of each branch, the reference first."""
         return [1, *self.ratios]
 
+    def island_order(self) -> list:
+        """Branches of the cascode row from left to right, the reference in the middle."""
+        outputs = list(range(1, len(self.units())))
+        half = len(outputs) // 2
+        return outputs[:half] + [0] + outputs[half:]
+
+    def bus_order(self) -> list:
+        """Nets of the buses above the cascode row, from the bottom up."""
+        outputs = self.outputs()
+        half = len(outputs) // 2
+        stack = ["CG", *outputs[:half], "IN", *outputs[half:]]
+        if len(outputs) % 2 == 0:
+            stack.append("CG")
+        return stack
+
     def devices(self):
         model = tech.MOS_MODELS[self.device]
         mirror = f"W={self.w_um:g} L={self.l_um:g}"
@@ -134,17 +184,28 @@ class CurrentMirror(Cell):
         row = mos_row(shapes, self.device, w, l, gates, strips)
 
         # tracks between the rows: the mirror drains reach the lower set, the cascode
-        # sources the upper set, and a jumper at the side joins each branch's pair
+        # sources the upper set, and a jumper at the side joins each branch's pair.
+        # The reference's two tracks run the whole width, under the outputs' lower
+        # tracks and over them, so that the first and the last output meet alike
+        # neighbours. The outputs' upper tracks run out to the side of their island,
+        # a left and a right one on each level, from the middle outwards.
+        order = self.island_order()
+        west, east = order[:order.index(0)], order[order.index(0) + 1:]
         track_y = [w + ROW_GAP + VIA_REACH + index * TRACK_PITCH for index in range(branches)]
-        upper_y = [track_y[-1] + (index + 1) * TRACK_PITCH for index in range(branches)]
+        upper_y = [track_y[-1] + TRACK_PITCH] * branches
+        for level in range(max(len(west), len(east))):
+            for side, index in ((west, -1 - level), (east, level)):
+                if level < len(side):
+                    upper_y[side[index]] = upper_y[0] + (level + 1) * TRACK_PITCH
 
         # cascode row: one diffusion for each branch, heads on top, centred
-        base_y = upper_y[-1] + VIA_REACH + ROW_GAP + tech.RULES["poly_endcap"].nm
+        base_y = max(upper_y) + VIA_REACH + ROW_GAP + tech.RULES["poly_endcap"].nm
         widths = [(2 * units + 1) * STRIP + 2 * units * lc for units in self.units()]
         x = (row.diff.width() - sum(widths) - ISLAND_GAP * (branches - 1)) // 2
         x -= x % tech.GRID_NM
         islands = []
-        for branch, units in enumerate(self.units()):
+        for branch in self.island_order():
+            units = self.units()[branch]
             part = Shapes()
             nets = [drains[branch]]
             for _ in range(units):
@@ -167,12 +228,15 @@ class CurrentMirror(Cell):
         shapes.rect(implant, cascode_box.left - enc, base_y - enc,
                     cascode_box.right + enc, base_y + wc + enc)
 
-        # buses: gate and source below the mirror row, cascode gate and drains above
+        # buses: gate and source below the mirror row, cascode gates and drains above
         low_head = sum(row.head_y["bottom"]) // 2
         top_head = base_y + sum(islands[0][5]) // 2
         gate_y, source_y = low_head, low_head - BUS_PITCH
-        cg_y = top_head
-        drain_y = {drains[index]: top_head + (index + 1) * BUS_PITCH for index in range(branches)}
+        stack = self.bus_order()
+        cg_ys = [top_head + index * STACK_PITCH for index, net in enumerate(stack) if net == "CG"]
+        cg_y = cg_ys[0]
+        drain_y = {net: top_head + index * STACK_PITCH for index, net in enumerate(stack)
+                   if net != "CG"}
 
         # mirror strips: sources down, drains up to their track
         for net, x, metal in zip(strips, row.strip_x, row.strip_metal):
@@ -184,19 +248,23 @@ class CurrentMirror(Cell):
                 shapes.rect("met1", metal.left, metal.bottom, metal.right, y + VIA_REACH)
                 via_pad(shapes, "met1", "met2", x, y, vertical=("met1",))
 
-        # cascode strips: sources down to their upper track, drains up to their bus
+        # cascode strips: sources down to their upper track, drains up to their bus.
+        # Every output's drains rise to the highest output bus, so that all outputs
+        # cross the same buses. spans holds the x of every cut on each met2 track,
+        # by height and net.
         spans = {}
+        highest = max(drain_y[net] for net in self.outputs())
         for branch, nets, xs, metals, _, _ in islands:
             for net, x, metal in zip(nets, xs, metals):
                 y = upper_y[branch] if net.startswith("X") else drain_y[net]
                 low, high = (y - VIA_REACH, metal.top) if net.startswith("X") else \
-                    (metal.bottom, y + VIA_REACH)
+                    (metal.bottom, (y if net == "IN" else highest) + VIA_REACH)
                 shapes.rect("met1", metal.left, low, metal.right, high)
                 via_pad(shapes, "met1", "met2", x, y, vertical=("met1",))
-                spans.setdefault(y, []).append(x)
+                spans.setdefault((y, net), []).append(x)
         for net, x in zip(strips, row.strip_x):
             if net.startswith("X"):
-                spans.setdefault(track_y[int(net[1:])], []).append(x)
+                spans.setdefault((track_y[int(net[1:])], net), []).append(x)
 
         # mirror gates on li1, up to the gate bus over the drain columns
         reach_li = tech.RULES["mcon_size"].nm // 2 + tech.RULES["li_enc_licon_one"].nm
@@ -209,7 +277,7 @@ class CurrentMirror(Cell):
         shapes.add("li1", span)
         for x in gate_taps:
             via_stack(shapes, "li1", "met2", x, gate_y, vertical=("met1",))
-        spans.setdefault(gate_y, []).extend(gate_taps)
+        spans.setdefault((gate_y, "G"), []).extend(gate_taps)
 
         # cascode gates on li1, up to their bus over the cascode sources
         span = kdb.Box()
@@ -221,54 +289,74 @@ class CurrentMirror(Cell):
         shapes.add("li1", span)
         for x in cg_taps:
             via_stack(shapes, "li1", "met2", x, cg_y, vertical=("met1",))
-        spans.setdefault(cg_y, []).extend(cg_taps)
+        spans.setdefault((cg_y, "CG"), []).extend(cg_taps)
 
         # dummy heads tied to the source strips beside them
         tie_heads(shapes, row, "S")
 
-        # tracks and buses on met2, jumpers at the right
+        # jumpers: the reference's and the east outputs' at the right, the west
+        # outputs' left of the gate strap
         left = min(row.strip_metal[0].left, min(box.left for _, _, _, metals, _, _ in islands
                                                 for box in metals))
         right = max(row.strip_metal[-1].right, max(box.right for _, _, _, metals, _, _ in islands
                                                    for box in metals))
         strap_x = left - STRAP_GAP
-        for branch in range(branches):
-            x = right + STRAP_GAP + branch * JUMPER_PITCH
+        jumper_x = {branch: right + STRAP_GAP + index * JUMPER_PITCH
+                    for index, branch in enumerate([0, *east])}
+        jumper_x.update({branch: strap_x - (index + 1) * JUMPER_PITCH
+                         for index, branch in enumerate(reversed(west))})
+        for branch, x in jumper_x.items():
             for y in (track_y[branch], upper_y[branch]):
-                spans.setdefault(y, []).append(x)
+                spans.setdefault((y, f"X{branch}"), []).append(x)
                 via_pad(shapes, "met1", "met2", x, y, vertical=("met1",))
             shapes.rect("met1", x - STRIP_METAL // 2, track_y[branch] - VIA_REACH,
                         x + STRIP_METAL // 2, upper_y[branch] + VIA_REACH)
 
-        # taps: each output's lower track runs from the left edge past the last jumper
-        taps = []
-        end = right + STRAP_GAP + (branches - 1) * JUMPER_PITCH + VIA_REACH
-        for branch, net in enumerate(self.taps_out(), start=1):
-            y = track_y[branch]
-            track = shapes.rect("met2", left, y - BUS // 2, end, y + BUS // 2)
-            taps.append(Port(net, "met2", track))
-
+        # the lower tracks of the outputs (their taps) and both of the reference's run
+        # from the leftmost jumper or the rows past the last one at the right
+        start = min(left, *(x - VIA_REACH for x in jumper_x.values()))
+        end = right + STRAP_GAP + len(east) * JUMPER_PITCH + VIA_REACH
+        whole = {(track_y[branch], f"X{branch}") for branch in range(branches)}
+        whole.add((upper_y[0], "X0"))
         buses = {}
-        for y, xs in spans.items():
-            buses[y] = shapes.rect("met2", min(xs) - VIA_REACH, y - BUS // 2,
-                                   max(xs) + VIA_REACH, y + BUS // 2)
-        buses[source_y] = shapes.rect("met2", left, source_y - BUS // 2, right, source_y + BUS // 2)
-        for y in drain_y.values():
-            buses[y] = shapes.rect("met2", left, y - BUS // 2, right, y + BUS // 2)
+        for (y, net), xs in spans.items():
+            low, high = (start, end) if (y, net) in whole else \
+                (min(xs) - VIA_REACH, max(xs) + VIA_REACH)
+            buses[y, net] = shapes.rect("met2", low, y - BUS // 2, high, y + BUS // 2)
+        taps = [Port(net, "met2", buses[track_y[branch], f"X{branch}"])
+                for branch, net in enumerate(self.taps_out(), start=1)]
+        buses[source_y, "S"] = shapes.rect("met2", left, source_y - BUS // 2, right,
+                                           source_y + BUS // 2)
+        for net, y in drain_y.items():
+            buses[y, net] = shapes.rect("met2", left, y - BUS // 2, right, y + BUS // 2)
+
+        # a second cascode gate bus: both run the whole width, joined at the right
+        if len(cg_ys) > 1:
+            x = right + STRAP_GAP
+            for y in cg_ys:
+                buses[y, "CG"] = shapes.rect("met2", left, y - BUS // 2, x + VIA_REACH,
+                                             y + BUS // 2)
+                via_pad(shapes, "met1", "met2", x, y, vertical=("met1",))
+            shapes.rect("met1", x - STRIP_METAL // 2, cg_ys[0] - VIA_REACH,
+                        x + STRIP_METAL // 2, cg_ys[-1] + VIA_REACH)
 
         # gate strap: the mirror gates join IN at the left
-        for y in (gate_y, drain_y["IN"]):
-            shapes.rect("met2", strap_x, y - BUS // 2, buses[y].left + tech.GRID_NM, y + BUS // 2)
+        for y, net in ((gate_y, "G"), (drain_y["IN"], "IN")):
+            shapes.rect("met2", strap_x, y - BUS // 2, buses[y, net].left + tech.GRID_NM,
+                        y + BUS // 2)
             via_pad(shapes, "met1", "met2", strap_x, y, vertical=("met1",))
         shapes.rect("met1", strap_x - STRIP_METAL // 2, gate_y - VIA_REACH,
                     strap_x + STRIP_METAL // 2, drain_y["IN"] + VIA_REACH)
 
         # guard ring
         ring, inner, ring_top = ring_around(shapes, self.device)
+        if self.device == "nfet":
+            tap_across(shapes, inner, w + TAP_GAP)
+            tap_across(shapes, inner, base_y - TAP_GAP - TAP_WIDTH)
         ports = [Port(net, "met2", kdb.Box(left, drain_y[net] - BUS // 2, right,
                                            drain_y[net] + BUS // 2)) for net in drains]
         ports += taps
-        ports += [Port("CG", "met2", buses[cg_y]),
+        ports += [Port("CG", "met2", buses[cg_y, "CG"]),
                   Port("S", "met2", kdb.Box(left, source_y - BUS // 2, right, source_y + BUS // 2)),
                   Port("B", "met1", ring_top, "GROUND" if self.device == "nfet" else "POWER")]
         return shapes, [(ring, inner.left, inner.bottom)], ports

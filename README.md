@@ -82,15 +82,30 @@ naming the field, its value and what is allowed.
 
 ## 2 First stage
 
-The stage is sized in code before it is drawn. modulator/ota.py writes the schematic of
-the two-stage OTA (folded-cascode first stage with pMOS inputs, common-source second
-stage, Miller compensation with a nulling resistor, resistive CMFB), modulator/loop.py
-is the behavioural two-integrator loop and modulator/spectrum.py the Hann-window SNDR
-and peak search. `make sizing` runs the sizing (about a minute of ngspice on one core)
-and rewrites doc/sizing.rst, which records every figure with the run that made it:
-the noise budget, the headroom ledger, the OTA at each corner, settling, device sizes,
-budgets and the loop study. The review table, with the findings of the sizing, is
+The stage is sized in code before it is drawn. modulator/ota.py is the two-stage OTA
+(folded-cascode first stage with pMOS inputs, common-source second stage, Ahuja
+compensation with Cc returned to the folding nodes, resistive CMFB): a cell that
+composes the primitives, writes its schematic from them and, through
+modulator/ota_layout.py, draws ota1 and ota2 inside a deep n-well island, with the input
+pair on the substrate beside it. modulator/loop.py is the behavioural two-integrator
+loop and modulator/spectrum.py the Hann-window SNDR and peak search; modulator/phases.py
+writes integrator 1 switched by four ideal phases. `make sizing` runs the sizing (a
+quarter of an hour of ngspice on one core) and rewrites doc/sizing.rst, which records
+every figure with the run that made it: the noise budget, the headroom ledger, the OTA
+and its inner loop at each corner, compensation and settling, device sizes, budgets and
+the loop study. The review table, with the findings of the sizing, is
 doc/design_review.rst.
+
+The OTA's ports are below. IBIAS takes 10 uA from AVDD, and every bias line follows
+from it.
+
+| port | function |
+|---|---|
+| INP, INN | inputs, resting at VCMI (0.25 V) |
+| OUTP, OUTN | outputs, common mode at VCM |
+| VCM | output common mode, the CMFB's reference |
+| IBIAS | 10 uA bias current in |
+| AVDD, AVSS | analog supply and ground; AVSS is the deep n-well island's p-well |
 
 ## 3 Set-up
 
@@ -98,8 +113,8 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make` | installs the package and builds every view of every drawn cell into build/ |
-| `make test` | the tests and sign-off as CI runs them: pytest, then `signoff run signoff/primitives.toml` and `signoff run signoff/stage1.toml`, each whole |
+| `make` | installs the package and builds every view of every drawn cell, the gallery's and the stage's, into build/ |
+| `make test` | the tests and sign-off as CI runs them: pytest, the guard check, `signoff run signoff/primitives.toml` and `signoff run signoff/stage1.toml`, each whole, then the OTAs' hot-corner gain on their extracted netlists (benches/ota_hot.py) |
 
 `make views` rewrites the committed schematics and abstracts in views/ after a
 generator changes; sign-off's rebuilt check holds them equal to build/.
@@ -122,9 +137,10 @@ prints at its end.
 ## 5 Sign-off
 
 signoff/primitives.toml checks the gallery of sislay/gallery.py: four pairs (an nfet
-and a pfet pair in each pattern, with different fingers and dummies), two mirrors and the
-DNW probe, the capacitor arrays of both integrators, two resistor arrays (one is ota1's
-CMFB half) and two PNP arrays. Its own rows hold each pair's drain and gate capacitance balance
+and a pfet pair in each pattern, with different fingers and dummies), three mirrors (one
+with taps and the OTA's ratios) and the DNW probe, the capacitor arrays of both
+integrators, two xhigh_po arrays (one is a CMFB half), two res_generic_po arrays and two
+PNP arrays. Its own rows hold each pair's drain and gate capacitance balance
 (benches/pair_balance.sp) and each mirror output's current against its ratio
 (benches/mirror_ratio.sp), on the extracted netlists at every corner, to 2 % or less,
 and the integrators' capacitor ratios (benches/mim_ratio.sp) to 1 % or less, and the
@@ -137,8 +153,20 @@ sign-off catches both. tests/test_faults.py also builds a patched copy and finds
 spacing with klayout.db, and holds every patch to its opening statement.
 
 signoff/stage1.toml declares the cells of the first stage at the paths where the build
-will write them, and its faults with the patches they will use; none of them is drawn
-yet, so each cell and fault fails by name and stands as an open item in signoff/pending.
+writes them, and its faults with the patches they will use. ota1 and ota2 are drawn and
+pass drc, lvs, pex, lef and rebuilt; the other cells are not drawn yet, so each fails by
+name and stands as an open item in signoff/pending, as do the faults. Two benches hold the
+OTAs on their extracted netlists. benches/ota.sp runs both open loop with the
+integrator's load at every corner and prints, through benches/ota_post.py, the DC gain
+(rows ota_gain, 70 dB, and ota_gain_stretch, 80 dB), the unity-gain frequency, the least
+phase margin over every unity crossing, the least saturation margin and the linear
+output range. benches/psrr.sp runs ota1 in the hold configuration with 40 mismatch
+samples at tt (row psrr, 50 dB at 100 kHz); a sample whose DC output lies more than
+10 mV from balance, whose input common mode lies more than 25 mV from VCMI or whose tail
+current lies more than 20 % from its design value is a failed run. benches/ota_hot.py,
+the project's own check in `make test`, runs the extracted OTAs at ff_hot and ss_hot
+with every xhigh_po body corrected for the temperature coefficient that ngspice leaves
+out, and fails under 70 dB. `make ota-report` writes these figures into doc/ota.rst.
 
 One case of the project's own tests is a listed miss, kept in as an expected failure:
 the 2^15-sample SNDR of the ideal loop misses the 2^18-sample reference by more than
