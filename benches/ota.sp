@@ -16,6 +16,10 @@
 
 .param vcm_v=0.9 vcmi_v=0.25
 
+* 10 TOhm from every node to ground keeps the matrix whole where a node between
+* two xhigh_po segments loses its conductance in a Newton step (benches/psrr.sp).
+.option rshunt=1e13
+
 Vdd  AVDD 0 {vdd}
 Vcm  VCM  0 {vcm_v}
 Vcmi VCMI 0 {vcmi_v}
@@ -101,13 +105,16 @@ let dc_gain2 = mag(ratio[0])
 * to as much above it. Under HSPICE compatibility, which sign-off sets, .dc
 * restarts the operating point at every point (about 0.2 s each here); a ramp
 * this much slower than the dominant pole reads the same transfer within a
-* few mV of output.
+* few mV of output. The ramp starts at the offset and falls to its low end in
+* 50 ms, so that the transient's own operating point is the balanced one that
+* .op found; an operating point with the outputs at a rail can leave the CMFB
+* sense node far outside the supply. The post keeps the rising part.
 let low = $offset1 - 4 / dc_gain1
 let high = $offset1 + 4 / dc_gain1
-alter @vd1[pwl] = [ 0 $&low 1 $&high ]
+alter @vd1[pwl] = [ 0 $offset1 0.05 $&low 1 $&high ]
 let low = $offset2 - 4 / dc_gain2
 let high = $offset2 + 4 / dc_gain2
-alter @vd2[pwl] = [ 0 $&low 1 $&high ]
+alter @vd2[pwl] = [ 0 $offset2 0.05 $&low 1 $&high ]
 alter rp1 = 1
 alter rn1 = 1
 alter rfp1 = 1e15

@@ -146,9 +146,15 @@ def loop_figures(rows: list) -> tuple:
 def transfer_range(rows: list, gain_db: float, ugf_mhz: float) -> float:
     """Linear range, +- V, of the ramp's rows (time, vin, time, vout).
 
-    The ramp must last 100 times the dominant pole's time constant, gain over
-    2 pi UGF, and both its ends must lie outside the linear range.
+    The ramp falls from the offset to its low end and then rises; its rising
+    part, from the lowest input on, must last 100 times the dominant pole's
+    time constant, gain over 2 pi UGF, and both its ends must lie outside the
+    linear range.
     """
+    if not rows:
+        raise BenchError("the ramp holds no rows")
+    start = min(range(len(rows)), key=lambda index: rows[index][1])
+    rows = rows[start:]
     time = [row[0] for row in rows]
     pairs = [[row[1], row[3]] for row in rows]
     tau = 10 ** (gain_db / 20) / (2 * math.pi * ugf_mhz * 1e6)

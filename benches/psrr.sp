@@ -12,6 +12,12 @@
 .param vcm=0.9 vcmi=0.25 ci=1.2p cnext=0.15p rpath=1g
 .option savecurrents
 
+* A node between two xhigh_po segments can lose its conductance in a Newton
+* step, because the body grows with the voltage across it, and gmin and source
+* stepping then fail. 10 TOhm from every node to ground keeps the matrix whole
+* and moves no figure by more than its last digits.
+.option rshunt=1e13
+
 Vdd  AVDD  0     dc {vdd} ac 1
 Ib   AVDD  IBIAS 10u
 Vcm  VCM   0     {vcm}

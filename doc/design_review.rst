@@ -257,8 +257,11 @@ stands as stated.
      - doc/sizing.rst, sections 5 and 6: the inner loop by Tian's method, the open loop
        and the integrator 1 transient at every corner, with Miller as the rejected
        alternative; tests/test_sizing.py holds the loop probe to a known loop.
-     - Exists. The inner loop keeps 58 degrees or more and the open loop 64 degrees or
-       more at every corner; integrator 1 settles in 8.3 to 13.6 ns.
+     - Exists. On the schematics the inner loop keeps 58 degrees or more and the open
+       loop 64 degrees or more at every corner, and integrator 1 settles in 8.3 to
+       13.6 ns. On the extracted netlists the open loop keeps 49.7 degrees or more
+       (ota1 at ff_cold, doc/ota.rst); the settle bench on the extracted integrator
+       comes with the integrator cells.
    * - S2
      - Common-mode latch with VCMI at 0.35 V
      - A 0.3 V common-mode step of the bottom plates pushed the tail out of saturation at

@@ -19,8 +19,8 @@ SIZES = {
         "pair": (5.0, 0.5, 8),          # pMOS input pair, w, l, fingers
         "tail": 8,                      # tail fingers a side, 5 uA each
         "sinks": 20,                    # units under each folding node
-        "sources": 12,                  # fixed pMOS units above each first-stage output
-        "steered": 8,                   # CMFB-steered fingers a side, 5 uA each
+        "sources": 10,                  # fixed pMOS units above each first-stage output
+        "steered": 12,                   # CMFB-steered fingers a side, 5 uA each
         "loads": 24,                    # second-stage load fingers a side
         "drivers": 6,                   # second-stage nMOS fingers a side
         "rs_l_um": 4.0,
@@ -30,8 +30,8 @@ SIZES = {
         "pair": (5.0, 0.5, 6),
         "tail": 6,
         "sinks": 15,
-        "sources": 9,
-        "steered": 6,
+        "sources": 7,
+        "steered": 10,
         "loads": 16,
         "drivers": 4,
         "rs_l_um": 6.3,

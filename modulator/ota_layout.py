@@ -234,27 +234,35 @@ def place(board: Board) -> Plan:
     the CMFB pair, its load and the tail; the CMFB tail and the cascode bias.
     The input pair ties its well to its source, so it stands outside the DNW,
     left of it, with its drain B at the height of the sinks' X2 tap.
+
+    The cell is as wide as the sinks, or as the caps and the sense's row where
+    that row is the longer. The sources move left from the right end where the
+    steered sources reach past them, so that their taps lie under ZA and ZB.
     """
     sinks = board.put("sinks", CLEAR, CLEAR)
     caps = board.put("caps", CLEAR, sinks.box.top + GAP)
-    width = sinks.box.right + CLEAR
-    left, right, base = caps.box.right + GAP, width - CLEAR, caps.box.bottom
-    if left > right:
-        raise BuildError(f"{board.ota.name}: the caps are wider than the sinks")
-
-    # sources at the right, the cascode feed at the left
-    sources = board.put("sources", right - size(board, "sources").width(), base)
-    board.put("ncasfeed", left, base)
+    left, base = caps.box.right + GAP, caps.box.bottom
+    right = max(sinks.box.right, left + row_length(board) + 2 * PITCH)
+    width = right + CLEAR
 
     # sense at the left; drivers, their resistor and the steered sources, loads, biases,
     # clear of the output trunks at the right
-    row = sources.box.top + GAP
+    row = base + size(board, "sources").height() + GAP
     sense = board.put("sense", left, row)
     stack = right - 2 * PITCH
     drivers = board.put("drivers", stack - size(board, "drivers").width(), row)
     rs = board.put("rs", drivers.box.left - GAP - size(board, "rs").width(), row)
     steered = board.put("steered", rs.box.left - GAP - size(board, "steered").width(), row)
     top = max(drivers.box.top, rs.box.top, steered.box.top)
+
+    # sources at the right, or further left where the steered sources reach past them,
+    # so that ZA's trunk stands over the taps; the cascode feed at the left
+    za_x, _ = z_trunks(board)
+    tap = local(board, "sources", "X1")
+    sources_x = min(right - size(board, "sources").width(), za_x - PAD2_X // 2 - tap.left)
+    board.put("sources", sources_x, base)
+    board.put("ncasfeed", left, base)
+
     loads = board.put("loads", stack - size(board, "loads").width(), top + GAP)
     pcas_x = stack - size(board, "pcasbias").width()
     nbias = board.put("nbias", pcas_x - GAP - size(board, "nbias").width(), loads.box.top + GAP)
@@ -280,8 +288,14 @@ def place(board: Board) -> Plan:
         if part.role != "pair":
             inside += part.box
     if inside.right > right:
-        raise BuildError(f"{board.ota.name}: the parts reach past the sinks' right end")
+        raise BuildError(f"{board.ota.name}: the parts reach past the plan's right end")
     return Plan(width, inside.top + CLEAR)
+
+
+def row_length(board: Board) -> int:
+    """The sense, the steered sources, rs and the drivers side by side, GAP apart."""
+    roles = ("sense", "steered", "rs", "drivers")
+    return sum(size(board, role).width() for role in roles) + (len(roles) - 1) * GAP
 
 
 def apart(board: Board):
@@ -386,7 +400,10 @@ def wire_first_stage(board: Board):
 
     Each mirror has IN between its two outputs. Both trunks stand over the
     right ends of the mirrors' buses, A's the outer one, at the right end of
-    the drivers' gate buses. ZA and ZB run out at the steered sources' left end.
+    the drivers' gate buses. ZA and ZB run out at the steered sources' left end,
+    ZA's the outer trunk, and down onto the sources' taps, which place() puts
+    under both trunks; the mirrors' outputs run on to the right where the
+    sources stop short of the drivers.
     """
     sinks, sources = board.parts["sinks"], board.parts["sources"]
     ya_x = board.port("drivers", "YA").right - PAD2_X // 2
@@ -399,14 +416,19 @@ def wire_first_stage(board: Board):
     ys["YB"].append(board.drop("YB", board.port("drivers", "YB"), yb_x, "up"))
     twins(board, ("YA", ya_x, ys["YA"]), ("YB", yb_x, ys["YB"]))
 
-    # steered drains out to the left and down to the sources' taps
-    steered = board.parts["steered"]
-    zb_x = steered.ports["DB"].left - REACH
-    za_x = zb_x - PITCH
+    # steered drains out to the left and down to the sources' taps. The drain buses
+    # have a bus on either side, so their cuts stand past the buses' end.
+    za_x, zb_x = z_trunks(board)
     ys = {net: [board.stub(net, board.port("steered", net), x),
                 board.drop(net, board.port("sources", net), x)]
           for net, x in (("ZA", za_x), ("ZB", zb_x))}
     twins(board, ("ZA", za_x, ys["ZA"]), ("ZB", zb_x, ys["ZB"]))
+
+
+def z_trunks(board: Board) -> tuple:
+    """x of the ZA and ZB trunks, past the left end of the steered sources' drain buses."""
+    zb_x = board.parts["steered"].ports["DB"].left - REACH
+    return zb_x - PITCH, zb_x
 
 
 def twins(board: Board, *trunks):

@@ -125,9 +125,12 @@ def load_pf(inputs: Inputs, ota: Ota, input_pf: float) -> float:
 
 
 def sense_nodeset(inputs: Inputs) -> str:
-    """Starting values of the OTA's inner nodes and both outputs (modulator.ota.START_V)."""
+    """Starting values of the OTA's inner nodes and both outputs (modulator.ota.START_V),
+    and 10 TOhm from every node to ground, which keeps the matrix whole where a node
+    between two xhigh_po segments loses its conductance in a Newton step."""
     values = [f"v(xdut.{node.lower()})={value:g}" for node, value in START_V.items()]
-    return ".nodeset " + " ".join(values + [f"v(outp)={inputs.vcm_v:g}", f"v(outn)={inputs.vcm_v:g}"])
+    return ".option rshunt=1e13\n.nodeset " + " ".join(
+        values + [f"v(outp)={inputs.vcm_v:g}", f"v(outn)={inputs.vcm_v:g}"])
 
 
 def run_ota_deck(deck: str, corner: spice.Corner, wanted=(), files=()) -> dict:
@@ -137,16 +140,29 @@ def run_ota_deck(deck: str, corner: spice.Corner, wanted=(), files=()) -> dict:
     solution only from ngspice's own start. A deck that fails both ways fails.
     """
     try:
-        return spice.run(deck, corner, wanted, files=files)
+        return physical(spice.run(deck, corner, wanted, files=files), corner)
     except spice.SpiceError as first:
         starts = [line for line in deck.splitlines() if line.startswith(".nodeset v(xdut.")]
         if not starts:
             raise
         bare = "\n".join(line for line in deck.splitlines() if line not in starts)
         try:
-            return spice.run(bare, corner, wanted, files=files)
+            return physical(spice.run(bare, corner, wanted, files=files), corner)
         except spice.SpiceError as second:
             raise spice.SpiceError(f"{first}; from ngspice's own start: {second}") from second
+
+
+def physical(figures: dict, corner: spice.Corner) -> dict:
+    """The figures of a run whose printed node voltages all lie within the supply.
+
+    The kit's xhigh_po body lets ngspice settle in states with nodes far outside
+    it, which no circuit of these devices can reach.
+    """
+    for name, value in figures.items():
+        if name.startswith("node_") and not -0.1 <= value <= corner.vdd + 0.1:
+            raise spice.SpiceError(f"{name[5:]} = {value:.4g} V lies outside the supply at "
+                                   f"{corner.name}")
+    return figures
 
 
 def ota_deck(ota: Ota, inputs: Inputs, cload_pf: float) -> str:
@@ -154,7 +170,9 @@ def ota_deck(ota: Ota, inputs: Inputs, cload_pf: float) -> str:
 
     The DC transfer is a ramp of the input over 1 s, far slower than the open
     loop's dominant pole, because a .dc sweep restarts the operating point at its
-    first point, where the xhigh_po body's voltage term can stop the solver.
+    first point, where the xhigh_po body's voltage term can stop the solver. The
+    ramp starts balanced, falls to its low end in 50 ms and then rises; the
+    rising part is the transfer.
     """
     lines = [f"* {ota.name} open loop with the integrator's load", ota.spice(),
              "Vdd AVDD 0 {vdd}", "Vss AVSS 0 0", f"Vcm VCM 0 {inputs.vcm_v}",
@@ -183,7 +201,7 @@ def ota_deck(ota: Ota, inputs: Inputs, cload_pf: float) -> str:
         "wrdata open_loop.txt gain phase",
         f"noise v(outp, outn) vd dec 40 {inputs.band_low_hz} {inputs.band_hz}",
         "setplot noise1", "wrdata noise.txt inoise_spectrum",
-        "alter @vd[pwl] = [ 0 -200u 1 200u ]",
+        "alter @vd[pwl] = [ 0 0 0.05 -200u 1 200u ]",
         "tran 0.5m 1 0 0.5m",
         "let vin = v(vd)",
         "let vout = v(outp) - v(outn)",
@@ -251,12 +269,17 @@ def band_power(rows: list) -> float:
     return float(np.trapezoid(density ** 2, frequency))
 
 
+SUPPLY_LIMIT_V = 2.0            # no differential output of a 1.8 V OTA reaches it
+
+
 def linear_range(rows: list) -> float:
     """Output range, +- differential, over which the gain is within 6 dB of its peak."""
     if len(rows) < 5:
         raise spice.SpiceError("the DC transfer has too few points")
     data = np.array(rows)
     vin, vout = data[:, 0], data[:, -1]
+    if not np.all(np.isfinite(vout)) or np.max(np.abs(vout)) > SUPPLY_LIMIT_V:
+        raise spice.SpiceError("the DC transfer leaves the supply")
     slope = np.gradient(vout, vin)
     peak = np.max(np.abs(slope))
     inside = np.abs(slope) >= peak / 2
@@ -275,7 +298,9 @@ def run_ota(ota: Ota, inputs: Inputs, corner: spice.Corner, input_pf: float) -> 
     devices = {name: merged_op(figures, name, len(paths))
                for name, _, _, _, _, paths in ota.device_table()}
     nodes = {node: figures[f"node_{node}"] for node in NODES + ("OUTCM",)}
-    transfer = [[row[1], row[3]] for row in figures["transfer.txt"]]
+    rows = figures["transfer.txt"]
+    start = min(range(len(rows)), key=lambda index: rows[index][1]) if rows else 0
+    transfer = [[row[1], row[3]] for row in rows[start:]]
     return OtaRun(corner.name, devices, nodes, figures["op_supply_a"] * 1e3,
                   figures["gain_db"], ugf_hz / 1e6, pm_deg,
                   band_power(figures["noise.txt"]), linear_range(transfer), cload)
@@ -716,9 +741,26 @@ class Study:
 
 
 def quarter_tail(ota: Ota, inputs: Inputs, corner: spice.Corner) -> dict:
-    """ota1 with its tail cut to a quarter: operating point, open loop and settling."""
+    """ota1 with its tail cut to a quarter: operating point, open loop and settling.
+
+    Where the cut leaves the outputs at a rail, the open loop has no unity crossing;
+    the operating point and the DC gain stand alone then, with no run or settling.
+    """
     input_pf = input_capacitance_pf(ota)
-    run = run_ota(ota, inputs, corner, input_pf)
+    try:
+        run = run_ota(ota, inputs, corner, input_pf)
+    except spice.SpiceError as error:
+        if "does not cross 0 dB" not in str(error):
+            raise
+        deck = ota_deck(ota, inputs, load_pf(inputs, ota, input_pf))
+        deck = deck[:deck.index("ac dec")] + "\n".join([
+            "ac dec 10 1 10", "let gain = db(v(outp) - v(outn))", "meas ac gain_db find gain at=1",
+            ".endc", ".end"])
+        figures = run_ota_deck(deck, corner, ["gain_db", "node_OUTCM"])
+        tail = sum(abs(figures[f"op_MT_{index}_id"]) for index in range(2))
+        return {"out_cm_v": figures["node_OUTCM"], "fold_v": figures["node_XA"],
+                "gain_db": figures["gain_db"], "tail_ua": tail * 1e6, "settle_ns": None,
+                "run": None}
     try:
         settled = integrator_step_ns(ota, inputs, corner)
     except spice.SpiceError as error:
@@ -755,7 +797,12 @@ def study(inputs: Inputs = Inputs()) -> Study:
                                                cc_pf(second, corner))
         figures = spice.run(reset_switch_deck(inputs), corner, ["overdrive_v", "on_resistance_ohm"])
         switch[corner.name] = (figures["overdrive_v"], figures["on_resistance_ohm"])
-        quarter[corner.name] = quarter_tail(Ota("ota1", tail_units=QUARTER), inputs, corner)
+        try:
+            quarter[corner.name] = quarter_tail(Ota("ota1", tail_units=QUARTER), inputs, corner)
+        except spice.SpiceError as error:
+            if "outside the supply" not in str(error):
+                raise
+            quarter[corner.name] = None
         transient[corner.name] = integrator_transient(first, inputs, corner)
         integrating[corner.name] = integrating_noise_v2(first, inputs, corner)
         run = runs["ota1", corner.name]
@@ -844,6 +891,8 @@ def loop_study(study_: "Study") -> LoopStudy:
         corners[corner] = (peak, amplitude, loop.record(amplitude).swing_first / loop.vref)
     doubled = peak_sndr(Loop(a1=2 * inputs.a1))
     run = study_.quarter["ss_hot"]["run"]
+    if run is None:
+        raise spice.SpiceError("the quarter-tail ota1 has no open loop at ss_hot")
     parasitic = (study_.input_pf + inputs.input_wiring_pf) / inputs.ci1_pf
     slow = first_settling(inputs, run, study_.input_pf, study_.cc["ss_hot"])
     quarter_first = integrator_model(inputs, run, slow, parasitic)
@@ -1180,21 +1229,28 @@ def report(study_: Study, loops: LoopStudy, resistance: dict) -> str:
          f"tail {quarter['tail_ua']:.0f} uA, outputs at {quarter['out_cm_v']:.2f} V, folding "
          f"nodes at {quarter['fold_v']:.2f} V, DC gain {quarter['gain_db']:.0f} dB"],
         ["the same, integrator 1 transient at each corner (ns)",
-         ", ".join(f"{name} {'no' if item['settle_ns'] is None else format(item['settle_ns'], '.1f')}"
-                   for name, item in study_.quarter.items())],
+         ", ".join(f"{name} {quarter_settled(item)}" for name, item in study_.quarter.items())],
         ["loop with the quarter-tail ota1's own figures at ss_hot",
          f"peak {loops.quarter[0]:.1f} dB at {loops.quarter[1]:g} dBFS"],
         ["ota1 linear range at ff_hot and 1.62 V", f"{loops.crossing_range_v:.2f} V"],
         ["loop at ff_hot with that range",
          f"peak {loops.crossing[0]:.1f} dB at {loops.crossing[1]:g} dBFS"]])
-    out += ["A quarter tail leaves this OTA biased: the CMFB steers enough of the pMOS",
-            "sources to take up the 30 uA a side that the pair no longer carries, so the",
-            "outputs stay near VCM and the gain stays high. The fault slows the OTA instead,",
-            "which the settling row sees; how much SNDR it costs is the loop model's row",
-            "above, against the margin of the sound design (design review DR6). The crossing",
-            "study takes up the first integrator's peak swing against ota1's linear range at",
-            "the 1.62 V crossing.", ""]
+    out += ["At the hot corners and tt a quarter tail leaves this OTA biased: the CMFB steers",
+            "enough of the pMOS sources to take up the 30 uA a side that the pair no longer",
+            "carries, so the outputs stay near VCM and the gain stays high, and the fault slows",
+            "the OTA instead, which the settling row sees. How much SNDR it costs is the loop",
+            "model's row above, against the margin of the sound design (design review DR6).",
+            "Where the table says \"no DC solution\", ngspice found none with every node",
+            "within the supply, from either start; the cut OTA's state there is unknown. The",
+            "crossing study takes up the first integrator's peak swing against ota1's linear",
+            "range at the 1.62 V crossing.", ""]
     return "\n".join(out)
+
+
+def quarter_settled(item) -> str:
+    if item is None:
+        return "no DC solution"
+    return "not settled" if item["settle_ns"] is None else f"{item['settle_ns']:.1f}"
 
 
 def main(argv=None) -> int:

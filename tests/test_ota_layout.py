@@ -2,21 +2,20 @@
 # test_ota_layout.py      Views, guard check and wiring of the OTA cells
 # ----------------------------------------------------------------------------
 
-import re
 import subprocess
 
 import klayout.db as kdb
 import pytest
 
 from modulator.build import CELLS
-from modulator.ota import Ota
-from modulator.ota_layout import (CLEAR, DNW_BAND, PAIR_CLEAR, TRUNK, Board, Wire, apart, check,
-                                  draw_ota, free_column, place, wire_first_stage, wire_inputs)
+from modulator.ota import SIZES, Ota
+from modulator.ota_layout import (CLEAR, DNW_BAND, GAP, PAD2_X, PAIR_CLEAR, PITCH, TRUNK, Board,
+                                  Wire, apart, check, draw_ota, free_column, place, row_length,
+                                  wire_first_stage, wire_inputs, z_trunks)
 from sislay import tech
 from sislay.cell import BuildError, drawing
 from sislay.guard import check_file, layer
 from sislay.tech import rule
-from test_views import gds_labels, lef_pins, subckt_ports
 
 IDS = [cell.name for cell in CELLS]
 
@@ -36,22 +35,7 @@ def read(path) -> kdb.Layout:
 
 
 # ---- Views -------------------------------------------------------------------
-
-
-@pytest.mark.parametrize("cell", CELLS, ids=IDS)
-def test_ports_agree_in_every_view(built, cell):
-    ports = list(cell.ports())
-    spice = (built / "spice" / f"{cell.name}.spice").read_text()
-    assert subckt_ports(spice, cell.name) == ports
-
-    pins = lef_pins((built / "lef" / f"{cell.name}.lef").read_text())
-    assert [name for name, _, _ in pins] == ports
-
-    labels = gds_labels(built / "gds" / f"{cell.name}.gds", cell.name)
-    assert sorted(text for text, _, _ in labels) == sorted(ports)
-    for text, metal, on_metal in labels:
-        assert on_metal, f"label {text} is not on {metal}"
-        assert metal == next(layer for name, layer, _ in pins if name == text)
+# Ports, LEF size and repeatable builds are held with the gallery's in test_views.
 
 
 @pytest.mark.parametrize("cell", CELLS, ids=IDS)
@@ -65,24 +49,6 @@ def test_pins_lie_at_the_cells_edge(cell):
         assert any(touches), port.name
     uses = {port.name: port.use for port in drawing(cell).ports}
     assert (uses["AVDD"], uses["AVSS"]) == ("POWER", "GROUND")
-
-
-@pytest.mark.parametrize("cell", CELLS, ids=IDS)
-def test_lef_size_is_the_outline(built, cell):
-    lef = (built / "lef" / f"{cell.name}.lef").read_text()
-    width, height = map(float, re.search(r"SIZE (\S+) BY (\S+) ;", lef).groups())
-    layout = read(built / "gds" / f"{cell.name}.gds")
-    box = layout.cell(cell.name).dbbox()
-    assert (width, height) == pytest.approx((box.width(), box.height()), abs=1e-3)
-
-
-def test_two_builds_are_identical(built, tmp_path):
-    for cell in CELLS:
-        cell.write(tmp_path)
-        for view in ("spice", "lef", "gds"):
-            first = (built / view / f"{cell.name}.{view}").read_bytes()
-            second = (tmp_path / view / f"{cell.name}.{view}").read_bytes()
-            assert first == second, f"{cell.name}.{view} differs between two builds"
 
 
 def test_study_variants_are_not_drawn():
@@ -145,6 +111,57 @@ def test_halves_of_the_first_stage_have_trunks_alike(label):
         assert one.bbox().bottom == two.bbox().bottom
     a, b = metal(board, "XA", "met3").area(), metal(board, "XB", "met3").area()
     assert abs(a - b) <= 0.05 * max(a, b)
+
+
+# sources and steered fingers of SIZES before the steered pair was widened, when the
+# steered sources stood right of the sources' left end
+EARLIER = {"ota1": {"sources": 12, "steered": 8}, "ota2": {"sources": 9, "steered": 6}}
+
+
+@pytest.mark.parametrize("label, widest", [("ota1", "sinks"), ("ota2", "row")])
+def test_the_plan_is_as_wide_as_the_sinks_or_the_sense_row(label, widest):
+    """ota1's sinks are longer than the caps and the sense's row, ota2's are shorter."""
+    board = Board(Ota(label))
+    plan = place(board)
+    parts = board.parts
+    sinks = parts["sinks"].box.right + CLEAR
+    row = parts["caps"].box.right + GAP + row_length(board) + 2 * PITCH + CLEAR
+    assert (sinks > row) == (widest == "sinks")
+    assert plan.width == max(sinks, row)
+    if widest == "row":
+        assert parts["steered"].box.left - parts["sense"].box.right == GAP
+
+
+@pytest.mark.parametrize("sizes", ["drawn", "earlier"])
+@pytest.mark.parametrize("label", ["ota1", "ota2"])
+def test_za_and_zb_drop_onto_the_taps(monkeypatch, label, sizes):
+    """Both trunks stand past the steered drains' left end and over the sources' taps; the
+    sources leave the right end only where the steered sources reach past them."""
+    if sizes == "earlier":
+        for key, value in EARLIER[label].items():
+            monkeypatch.setitem(SIZES[label], key, value)
+    board = Board(Ota(label))
+    plan = place(board)
+    wire_inputs(board)
+    wire_first_stage(board)
+    sources, steered = board.parts["sources"], board.parts["steered"]
+    za_x, zb_x = z_trunks(board)
+    for tap in (sources.ports["X1"], sources.ports["X2"]):
+        assert tap.left + PAD2_X // 2 <= za_x < zb_x <= tap.right - PAD2_X // 2
+    assert zb_x + TRUNK // 2 < steered.ports["DB"].left
+    at_right = sources.box.right == plan.width - CLEAR
+    assert at_right == (sizes == "earlier")
+    if not at_right:
+        assert za_x - PAD2_X // 2 == sources.ports["X1"].left
+
+
+@pytest.mark.parametrize("label", ["ota1", "ota2"])
+def test_earlier_sizes_still_build(monkeypatch, label):
+    for key, value in EARLIER[label].items():
+        monkeypatch.setitem(SIZES[label], key, value)
+    ota = Ota(label)
+    assert ota.parts()["steered"].fingers == EARLIER[label]["steered"]
+    draw_ota(ota)
 
 
 @pytest.fixture

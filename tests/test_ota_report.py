@@ -34,19 +34,19 @@ def with_gains(text: str, gains: tuple) -> str:
     return "\n".join(lines) + "\n"
 
 
-def ota_tree(root, gains=None, post="ota_post.log"):
+def ota_tree(root, gains=None, post="ota_post.txt"):
     """A run of the ota bench at every corner; gains maps corner -> (ota1, ota2)."""
     for corner in CORNERS:
         folder = root / "ota" / corner
         folder.mkdir(parents=True)
-        (folder / "run.log").write_text(case("ota_run.log"))
+        (folder / "run.log").write_text(case("ota_run.txt"))
         text = case(post)
         (folder / "post.log").write_text(with_gains(text, gains[corner]) if gains else text)
     return root
 
 
 def psrr_text(psrr_db: float) -> str:
-    return re.sub(r"^psrr_db = \S+$", f"psrr_db = {psrr_db}", case("psrr_post.log"), flags=re.M)
+    return re.sub(r"^psrr_db = \S+$", f"psrr_db = {psrr_db}", case("psrr_post.txt"), flags=re.M)
 
 
 def psrr_tree(root, values=None, count=SAMPLES):
@@ -55,7 +55,7 @@ def psrr_tree(root, values=None, count=SAMPLES):
         folder = root / "psrr" / f"tt_sample_{sample}"
         folder.mkdir(parents=True)
         (folder / "run.log").write_text("No. of Data Rows : 1\n")
-        text = psrr_text(values[sample]) if values else case("psrr_post.log")
+        text = psrr_text(values[sample]) if values else case("psrr_post.txt")
         (folder / "post.log").write_text(text)
     return root
 
@@ -64,7 +64,7 @@ def hot_tree(root):
     for corner in HOT:
         folder = root / corner
         folder.mkdir(parents=True)
-        text = case("hot_run.log")
+        text = case("hot_run.txt")
         if corner == "ss_hot":
             text = text.replace("gain_ota1_hot_db = 91.1764", "gain_ota1_hot_db = 92.6012")
         (folder / "run.log").write_text(text)
@@ -112,13 +112,13 @@ def test_empty_log_fails(tmp_path):
 
 
 def test_log_short_of_a_figure_fails(tmp_path):
-    ota_tree(tmp_path, post="ota_short.log")
+    ota_tree(tmp_path, post="ota_short.txt")
     with pytest.raises(ota_report.ReportError, match="ota2_pm_deg 0 times"):
         ota_report.ota_corner(tmp_path / "ota" / "tt")
 
 
 def test_garbled_value_fails(tmp_path):
-    ota_tree(tmp_path, post="ota_garbled.log")
+    ota_tree(tmp_path, post="ota_garbled.txt")
     with pytest.raises(ota_report.ReportError, match="ota1_ugf_mhz: '137.7x' is not a number"):
         ota_report.ota_corner(tmp_path / "ota" / "tt")
 
@@ -179,7 +179,7 @@ def test_no_runs_of_psrr_fail(tmp_path):
 
 def test_failed_run_fails(tmp_path):
     psrr_tree(tmp_path)
-    (tmp_path / "psrr" / "tt_sample_8" / "post.log").write_text(case("psrr_failed.log"))
+    (tmp_path / "psrr" / "tt_sample_8" / "post.log").write_text(case("psrr_failed.txt"))
     with pytest.raises(ota_report.ReportError, match="tt_sample_8/post.log line 1 .*failed run"):
         ota_report.psrr_samples(tmp_path, SAMPLES)
 
@@ -345,7 +345,7 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_hot_corners_are_read(tmp_path):
-    found = ota_report.hot_figures(hot_tree(tmp_path), case("hot_stdout.log"), HOT)
+    found = ota_report.hot_figures(hot_tree(tmp_path), case("hot_stdout.txt"), HOT)
     assert found["ff_hot"].factor == 0.795 and found["ss_hot"].factor == 0.765
     assert found["ff_hot"].half_mohm == 1.04657
     assert found["ff_hot"].uncorrected_half_mohm == 1.31639
@@ -358,7 +358,7 @@ def test_hot_corner_without_a_log_fails(tmp_path):
     hot_tree(tmp_path)
     (tmp_path / "ss_hot" / "run.log").unlink()
     with pytest.raises(ota_report.ReportError, match="no log at .*ss_hot/run.log"):
-        ota_report.hot_figures(tmp_path, case("hot_stdout.log"), HOT)
+        ota_report.hot_figures(tmp_path, case("hot_stdout.txt"), HOT)
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -371,7 +371,7 @@ def test_garbled_hot_log_fails(tmp_path, edit, message):
     path = tmp_path / "ff_hot" / "run.log"
     path.write_text(edit(path.read_text()))
     with pytest.raises(ota_report.ReportError, match=message):
-        ota_report.hot_figures(tmp_path, case("hot_stdout.log"), HOT)
+        ota_report.hot_figures(tmp_path, case("hot_stdout.txt"), HOT)
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -381,7 +381,7 @@ def test_garbled_hot_log_fails(tmp_path, edit, message):
 ], ids=["corner missing", "corner twice", "garbled"])
 def test_hot_stdout_without_each_body_factor_fails(tmp_path, edit, message):
     with pytest.raises(ota_report.ReportError, match=message):
-        ota_report.hot_figures(hot_tree(tmp_path), edit(case("hot_stdout.log")), HOT)
+        ota_report.hot_figures(hot_tree(tmp_path), edit(case("hot_stdout.txt")), HOT)
 
 
 SHORTFALL = "ota_hot: ota2 at ff_hot: 69.99 dB under 70 dB\n"

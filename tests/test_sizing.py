@@ -172,6 +172,19 @@ def test_linear_range_takes_the_smaller_side():
     assert sizing.linear_range(flipped) == pytest.approx(0.6 * math.sqrt(0.5), rel=0.02)
 
 
+@pytest.mark.parametrize("level", [2.01, -2.01, float("nan")], ids=["high", "low", "nan"])
+def test_linear_range_refuses_a_transfer_past_the_supply(level):
+    """A solution with an output beyond the supply is not a transfer (the sizing met one)."""
+    vin = np.linspace(-4e-4, 4e-4, 801)
+    rows = [[x, 1.9 * math.tanh(1e4 * x / 1.9)] for x in vin]
+    rows[400][1] = level
+    with pytest.raises(spice.SpiceError):
+        sizing.linear_range(rows)
+    rows[400][1] = 1.99 if level > 0 else -1.99
+    if math.isfinite(level):
+        sizing.linear_range(rows)
+
+
 def test_linear_range_refuses_a_short_sweep():
     with pytest.raises(spice.SpiceError):
         sizing.linear_range([[0.0, 0.0], [1.0, 1.0]])
@@ -340,3 +353,14 @@ def test_an_ota_deck_gets_a_second_start_and_no_third():
     broken = deck.replace("R2 B 0 1k", "R2 B 0 1k\nBbad B 0 i=v(nowhere)")
     with pytest.raises(spice.SpiceError, match="own start"):
         sizing.run_ota_deck(broken, TT, ["half"])
+
+
+@pytest.mark.parametrize("value, fails", [(1.9, False), (1.91, True), (-0.1, False), (-0.11, True)],
+                         ids=["top", "over", "bottom", "under"])
+def test_node_voltages_must_lie_within_the_supply(value, fails):
+    figures = {"node_CMS": value, "gain_db": 90.0}
+    if fails:
+        with pytest.raises(spice.SpiceError, match="CMS"):
+            sizing.physical(figures, TT)
+    else:
+        assert sizing.physical(figures, TT) is figures

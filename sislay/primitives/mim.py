@@ -5,8 +5,6 @@
 import math
 from dataclasses import dataclass
 
-import klayout.db as kdb
-
 from sislay import tech
 from sislay.cell import Cell, Port, count, length_um, ratios
 from sislay.geometry import Shapes, cut_array

@@ -6,7 +6,6 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from sislay import tech
 from sislay.cell import Cell, Port, choice, count, length_um, ratios, tag
 from sislay.geometry import Shapes, cut_array, cut_positions
 from sislay.primitives.guard_ring import RING_CLEAR, RING_WIDTH, GuardRing

@@ -41,9 +41,13 @@ pair.write("out")          # out/spice, out/gds and out/lef
 The mirror's devices carry the match on one diffusion: units of two fingers, interleaved
 by ratio, with shorted dummies at both ends. Their gates tie to IN, the drain of the
 reference cascode (the wide-swing connection); the cascode gates come out on CG, and
-each branch's cascodes sit on a diffusion of their own above. The reference has one unit
-and each of up to four outputs 1 to 32, so a 1 : 20 : 20 : 1 mirror is a row of 84
-fingers and its dummies. The ports are IN, OUT1 to OUTn, CG, S and B.
+each branch's cascodes sit on a diffusion of their own above, the reference's between
+the outputs. With two outputs the drain buses are stacked CG, OUT1, IN, OUT2, CG, so
+that they see alike neighbours. An nfet mirror carries two p-tap strips across its ring
+beside its rows, because inside a deep n-well each p-well island needs a tap within 1
+um. The reference has one unit and each of up to four outputs 1 to 32, so a 1 : 20 : 20
+mirror is a row of 82 fingers and its dummies. The ports are IN, OUT1 to OUTn, CG, S and
+B.
 
 A folded cascode also needs the node between each output's mirror devices and its
 cascodes, where the input pair's drain lands. With taps "all" these nodes come out on X1
