@@ -58,7 +58,7 @@ doc/ota.rst: all benches/ota_report.py benches/ota.sp benches/ota_post.py benche
 
 test: all
 	@status=0; \
-	for step in "$(PYTHON) -m pytest -q -p no:cacheprovider" \
+	for step in "$(PYTHON) -m pytest -q -p no:cacheprovider -n $(JOBS)" \
 	            "$(PYTHON) -m sislay.guard build/gds/*.gds" \
 	            "$(SIGNOFF) run -j $(JOBS) signoff/primitives.toml" \
 	            "$(SIGNOFF) run -j $(JOBS) signoff/stage1.toml" \

@@ -14,7 +14,7 @@ voltage at 10 uA, at tt and at ss, -40 C) were taken from ngspice on the kit's m
 Every finding was fixed in the architecture. A second review of the plan found three more
 cases (C1 to C3), by reading alone, and nothing was simulated for them. The revisions
 after the hand sizing were reviewed once more with short ngspice runs, which found four
-cases (R1 to R4). The sizing itself found the cases S1 to S10.
+cases (R1 to R4). The sizing and the first sign-off runs found the cases S1 to S11.
 
 ------------------------
 1 Design review findings
@@ -132,9 +132,11 @@ that covers it.
        has its entry in sign-off.
      - Partly exists. The Ahuja OTA of this design keeps its bias with a quarter tail:
        the CMFB takes up the current that the pair no longer carries, and the outputs
-       stay near 1.0 V. Integrator 1 then settles in 29 to 53 ns against 20 ns, but the
-       loop model with the quarter-tail OTA's own figures at ss_hot peaks at 63.8 dB,
-       no lower than the sound design (doc/sizing.rst, section 10;
+       stay near 1.0 V at tt and the hot corners. Integrator 1 then settles in 38.5 to
+       52.8 ns against 20 ns there, but the loop model with the quarter-tail OTA's own
+       figures at ss_hot peaks at 63.2 dB, as high as the sound design (doc/sizing.rst,
+       section 10; at ss_cold and ff_cold ngspice found no DC solution of the cut OTA
+       within the supply;
        tests/test_sizing.py). tail_quarter_settle should therefore fail the settling
        row, and tail_quarter_sndr is likely to stay a listed miss; both fault entries
        come with the integrator and stage benches.
@@ -173,9 +175,9 @@ that covers it.
      - The sndr command prints the first integrator's peak against the measured linear
        range of the OTA at every corner and at the 1.62 V crossing.
      - Partly exists. doc/sizing.rst, section 10, prints the first integrator's
-       peak swing against ota1's linear range at every corner (0.74 to 0.89 V against
-       0.93 to 1.11 V) and at ff_hot and 1.62 V (0.82 V of range; the loop still peaks at
-       62.8 dB). The sndr command comes with the stage.
+       peak swing against ota1's linear range at every corner (0.80 to 0.90 V against
+       0.93 to 1.12 V) and at ff_hot and 1.62 V (0.82 V of range; the loop still peaks at
+       63.5 dB). The sndr command comes with the stage.
    * - DR10
      - OTA noise underestimated and absent from the SNDR bench
      - The OTA noise of the integrating phase is several times the kT/C noise of Cs1 and
@@ -192,7 +194,7 @@ that covers it.
        referred against the OTA's own input-referred density over the closed loop's
        noise bandwidth, with the second stage by hand; they agree within 1.3 at ss_hot,
        and the test's window catches a factor of 2 either way. The loop model then peaks
-       at 62.8 dB or more at every corner (doc/sizing.rst, section 10). The model of
+       at 63.0 dB or more at every corner (doc/sizing.rst, section 10). The model of
        the extracted integrators in both phases comes with the integrator benches.
    * - DR11
      - Rectangular window read the SNDR up to 20 dB low
@@ -257,8 +259,8 @@ stands as stated.
      - doc/sizing.rst, sections 5 and 6: the inner loop by Tian's method, the open loop
        and the integrator 1 transient at every corner, with Miller as the rejected
        alternative; tests/test_sizing.py holds the loop probe to a known loop.
-     - Exists. On the schematics the inner loop keeps 58 degrees or more and the open
-       loop 64 degrees or more at every corner, and integrator 1 settles in 8.3 to
+     - Exists. On the schematics the inner loop keeps 57 degrees or more and the open
+       loop 65 degrees or more at every corner, and integrator 1 settles in 8.8 to
        13.6 ns. On the extracted netlists the open loop keeps 49.7 degrees or more
        (ota1 at ff_cold, doc/ota.rst); the settle bench on the extracted integrator
        comes with the integrator cells.
@@ -284,7 +286,7 @@ stands as stated.
        referred to the input, the integrating-phase term of the Ahuja OTA, whose sinks
        carry four times the current, sits 72.4 dB under the signal at ff_hot.
      - doc/sizing.rst, sections 2 and 10; DR10.
-     - Exists. Peak SNDR 62.8 dB or more in the loop model, 2.8 dB over the row.
+     - Exists. Peak SNDR 63.0 dB or more in the loop model, 3.0 dB over the row.
 
    * - S4
      - PNP collector in a deep n-well
@@ -328,7 +330,7 @@ stands as stated.
      - High
      - A MiM capacitor of two units across each sense half, in the OTA's own array.
      - doc/sizing.rst, section 6: the kick at every corner with and without them.
-     - Exists. The output common mode comes back to 0.89 to 0.90 V at every corner.
+     - Exists. The output common mode comes back to 0.90 V at every corner.
    * - S8
      - Bias lines that could rest at zero current
      - Feeding the pMOS reference from a cascoded nMOS branch whose cascode bias came
@@ -358,6 +360,19 @@ stands as stated.
      - tests/test_ota_bench.py holds the decks' start values to START_V; the 40 psrr
        samples and every ota bench corner converge.
      - Exists.
+
+   * - S11
+     - Output common mode spread under mismatch
+     - With 40 of ota1's 160 uA a side steered by the CMFB, the 40 psrr samples on the
+       extracted ota1 put the input common mode between 0.223 and 0.275 V in a sign-off
+       run of this issue, and two samples lay past the bench's rule of 25 mV from VCMI.
+       The mismatch of the mirrors' one-unit references moves the current that the CMFB
+       must take up, and the output common mode moves inversely with the CMFB's share.
+     - High
+     - The CMFB steers 60 uA a side of ota1 (12 fingers a side) and 50 uA of ota2, and
+       the fixed sources carry the rest; the kick still comes back at every corner.
+     - The psrr bench's 40 samples; doc/sizing.rst, section 6, for the kick.
+     - Exists. The 40 samples lie between 0.237 and 0.269 V (doc/ota.rst, section 2).
 
 ----------------------------
 3 Cases of the second review
@@ -458,7 +473,7 @@ sizing, with their fixes and the runs that cover them.
        because a run of the present OTA takes about a minute per 200 periods on one core;
        the walk is taken from the output's steps fitted against the summing node, which
        scatters by about 10 % at that length.
-     - Exists. The loop model peaks at 62.8 dB or more at every corner.
+     - Exists. The loop model peaks at 63.0 dB or more at every corner.
    * - R2
      - Two of four mends of the Ahuja inner loop did not work
      - Less folding-node capacitance or a resistor in series with Cc does not move the
@@ -467,7 +482,7 @@ sizing, with their fixes and the runs that cover them.
      - See S1: the cascodes carry four times the pair's current, sized from a loop-broken
        .ac at every corner.
      - doc/sizing.rst, sections 5 and 6.
-     - Exists. 58 degrees or more at every corner for both OTAs.
+     - Exists. 57 degrees or more at every corner for both OTAs.
    * - R3
      - The sampling bench tested only the -6 dBFS extremes
      - A transmission gate is weakest near 1.0 V at ss, -40 C, which every zero crossing

@@ -1138,9 +1138,10 @@ def report(study_: Study, loops: LoopStudy, resistance: dict) -> str:
     rows += [[label] + [cell(values[name]) for name in corners]
              for label, values in study_.choices.items()]
     out += table(["integrator 1: settled (ns) / kick end (V) / farthest (V)"] + corners, rows)
-    out += ["Miller compensation with a nulling resistor into the first-stage output would",
-            "settle as well, but the specification names Ahuja's, which also keeps Cc's supply",
-            "path away from the first-stage output. The common-mode loop runs through the",
+    out += ["Miller compensation with a nulling resistor into the first-stage output, with the",
+            "same parts otherwise, settles slower, and the CMFB sized for Ahuja's rings with it",
+            "after the kick. The specification names Ahuja's, which also keeps Cc's supply path",
+            "away from the first-stage output. The common-mode loop runs through the",
             "sense halves, whose megaohms with the CMFB pair's gates make a pole under 1 MHz,",
             "and the capacitors across the halves hold its phase; the row without them shows",
             "what they prevent. With VCMI at 0.35 V the kick no longer latches this OTA, as it",
