@@ -27,7 +27,7 @@ views: install
 	$(PYTHON) -m modulator.build --out views --views
 
 # ---- Hand sizing report ------------------------------------------------------
-# About a minute of ngspice runs on one core; not part of CI.
+# About 16 minutes of ngspice, one run at a time; not part of CI.
 
 sizing: doc/sizing.rst
 

@@ -93,12 +93,12 @@ composes the primitives, writes its schematic from them and, through
 modulator/ota_layout.py, draws ota1 and ota2 inside a deep n-well island, with the input
 pair on the substrate beside it. modulator/loop.py is the behavioural two-integrator
 loop and modulator/spectrum.py the Hann-window SNDR and peak search; modulator/phases.py
-writes integrator 1 switched by four ideal phases. `make sizing` runs the sizing (a
-quarter of an hour of ngspice on one core) and rewrites doc/sizing.rst, which records
-every figure with the run that made it: the noise budget, the headroom ledger, the OTA
-and its inner loop at each corner, compensation and settling, device sizes, budgets and
-the loop study. The review table, with the findings of the sizing, is
-doc/design_review.rst.
+writes integrator 1 switched by four ideal phases. `make sizing` runs the sizing (16
+minutes of ngspice, one run at a time, for the doc/sizing.rst committed) and rewrites
+doc/sizing.rst, which records every figure with the run that made it: the noise budget,
+the headroom ledger, the OTA and its inner loop at each corner, compensation and
+settling, device sizes, budgets and the loop study. The review table, with the findings
+of the sizing, is doc/design_review.rst.
 
 The OTA's ports are below. IBIAS takes 10 uA from AVDD, and every bias line follows
 from it.
@@ -179,19 +179,21 @@ the 2^15-sample SNDR of the ideal loop misses the 2^18-sample reference by more 
 
 ## 6 CI time
 
-.ci/run installs what it uses, builds every view, runs `make test` (pytest, the guard
-check and both sign-off runs) and prints the open items, with the time of each step. The
-figures below come from two runs of `CI=true HOME=$(mktemp -d) bash .ci/run` on clean
-clones of commit 114b0e3, one on all 8 cores of the development machine and one under
-`taskset -c 0,1`. Most of the pytest time is ngspice: the bench tests on the schematics,
-the sizing tests and the fault builds run one after another.
+.ci/run installs what it uses, builds every view, runs `make test` (pytest on every core,
+the guard check, both sign-off runs and the hot-corner check of the extracted OTAs) and
+prints the open items, with the time of each step. The figures below come from two runs
+of `CI=true HOME=$(mktemp -d) bash .ci/run` on clean clones of commit 70a99b4, one on all
+8 cores of the development machine and one under `taskset -c 0,1`. Most of the time is
+ngspice: the bench and sizing tests, the 40 psrr samples and the five corners of the ota
+bench, and the hot-corner runs.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
-| install | 6 s | 4 s |
-| build every view | 1 s | 1 s |
-| pytest | 78 s | 73 s |
-| guard check | under 1 s | under 1 s |
-| signoff primitives | 13 s | 19 s |
-| signoff stage1 | 1 s | 1 s |
-| whole run | 100 s | 99 s |
+| install | 11 s | 9 s |
+| build every view | 7 s | 8 s |
+| pytest | 154 s | 693 s |
+| guard check | 1 s | 1 s |
+| signoff primitives | 35 s | 55 s |
+| signoff stage1 | 86 s | 302 s |
+| extract and the OTAs' hot-corner gain | 100 s | 103 s |
+| whole run | 402 s | 1179 s |
