@@ -135,11 +135,12 @@ that covers it.
        stay near 1.0 V at tt and the hot corners. Integrator 1 then settles in 38.5 to
        52.8 ns against 20 ns there, but the loop model with the quarter-tail OTA's own
        figures at ss_hot peaks at 63.2 dB, as high as the sound design (doc/sizing.rst,
-       section 10; at ss_cold and ff_cold ngspice found no DC solution of the cut OTA
-       within the supply;
-       tests/test_sizing.py). tail_quarter_settle should therefore fail the settling
-       row, and tail_quarter_sndr is likely to stay a listed miss; both fault entries
-       come with the integrator and stage benches.
+       section 10). At ss_cold and ff_cold ngspice found no DC solution of the cut OTA
+       within the supply. tests/test_sizing.py holds the quarter tail at ss_hot, and
+       keeps the first sizing's case that the outputs rail as a listed miss.
+       tail_quarter_settle should therefore fail the settling row, and tail_quarter_sndr
+       is likely to stay a listed miss; both fault entries come with the integrator and
+       stage benches.
    * - DR7
      - CI time over 60 minutes on two cores
      - The plan's table added up to 24 minutes rather than 20, and its own factor of three

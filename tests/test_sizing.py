@@ -206,10 +206,24 @@ def test_cm_resistor_against_its_sheet_value():
 # ---- Design review cases ---------------------------------------------------
 
 
-def test_quarter_tail_slows_the_ota(ota1_hot):
+@pytest.fixture(scope="module")
+def quarter_hot():
+    return sizing.quarter_tail(Ota("ota1", tail_units=sizing.QUARTER), INPUTS, HOT)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the first sizing's OTA railed with a quarter "
+                   "tail; the Ahuja OTA's CMFB takes up the pair's lost current and keeps it "
+                   "biased at ss_hot (doc/sizing.rst, section 10; design review DR6)")
+def test_quarter_tail_rails_the_outputs(quarter_hot):
+    """The tail fault leaves the folding sinks at full current: no gain at ss_hot (DR6)."""
+    assert quarter_hot["out_cm_v"] > 1.7
+    assert quarter_hot["gain_db"] < 0
+
+
+def test_quarter_tail_slows_the_ota(ota1_hot, quarter_hot):
     """DR6: a quarter tail keeps the OTA biased, because the CMFB takes up the 30 uA a side
     that the pair no longer carries, and slows integrator 1 at ss_hot."""
-    figures = sizing.quarter_tail(Ota("ota1", tail_units=sizing.QUARTER), INPUTS, HOT)
+    figures = quarter_hot
     sound_tail = abs(ota1_hot.devices["MT"]["id"]) * 1e6
     assert figures["tail_ua"] / sound_tail == pytest.approx(0.25, abs=0.03)
     assert figures["out_cm_v"] == pytest.approx(INPUTS.vcm_v, abs=0.15)

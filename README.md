@@ -172,10 +172,12 @@ the project's own check in `make test`, runs the extracted OTAs at ff_hot and ss
 with every xhigh_po body corrected for the temperature coefficient that ngspice leaves
 out, and fails under 70 dB. `make ota-report` writes these figures into doc/ota.rst.
 
-One case of the project's own tests is a listed miss, kept in as an expected failure:
-the 2^15-sample SNDR of the ideal loop misses the 2^18-sample reference by more than
+Two cases of the project's own tests are listed misses, kept in as expected failures.
+The 2^15-sample SNDR of the ideal loop misses the 2^18-sample reference by more than
 0.5 dB at 10 of 31 amplitudes, because single records scatter by about 0.5 dB rms
-(tests/test_spectrum.py, doc/design_review.rst, DR11).
+(tests/test_spectrum.py, doc/design_review.rst, DR11). And a quarter tail no longer rails
+ota1, as it did the first sizing's OTA, because the CMFB takes up the current that the
+pair no longer carries (tests/test_sizing.py, DR6).
 
 ## 6 CI time
 
