@@ -253,6 +253,37 @@ def test_ramp_just_faster_than_the_pole_fails(taus, fails):
         assert ota_post.transfer_range(rows, 106.0, 128.0) > 1.0
 
 
+def falling_then_rising(duration=1.0, fall=0.05, gain=2e5, swing=1.6, span=4.0):
+    """The deck's ramp: from balance down to its low end in fall, then up to its high end."""
+    rising = ramp(gain, swing, span, duration - fall)
+    start = [[fall * step / 50, -span / gain * step / 50, fall * step / 50,
+              swing * np.tanh(-span / swing * step / 50)] for step in range(50)]
+    return start + [[fall + row[0], row[1], fall + row[2], row[3]] for row in rising]
+
+
+def test_ramp_that_falls_first_keeps_its_rising_part():
+    """The fall from balance would break the rising check; only the rise is read."""
+    value = ota_post.transfer_range(falling_then_rising(), 106.0, 128.0)
+    assert value == pytest.approx(1.6 / math.sqrt(2), rel=0.01)
+
+
+@pytest.mark.parametrize("taus, fails", [(99.0, True), (101.0, False)])
+def test_the_rising_part_alone_must_outlast_the_pole(taus, fails):
+    """With a fall of 20 time constants first, only the rise counts towards the 100."""
+    tau = 10 ** (106.0 / 20) / (2 * math.pi * 128e6)
+    rows = falling_then_rising(duration=(taus + 20) * tau, fall=20 * tau)
+    if fails:
+        with pytest.raises(ota_post.BenchError, match="ramp lasts"):
+            ota_post.transfer_range(rows, 106.0, 128.0)
+    else:
+        assert ota_post.transfer_range(rows, 106.0, 128.0) > 1.0
+
+
+def test_empty_ramp_fails():
+    with pytest.raises(ota_post.BenchError, match="no rows"):
+        ota_post.transfer_range([], 106.0, 128.0)
+
+
 def test_ramp_whose_input_stalls_fails():
     rows = ramp()
     rows[10][1] = rows[9][1]
