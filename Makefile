@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 
-.PHONY: all install views sizing arrays ota-report test pytest signoff pending clean
+.PHONY: all install views sizing arrays ota-report integrators test pytest signoff pending clean
 
 # ---- Every view of every drawn cell, in build/ ------------------------------
 
@@ -51,10 +51,21 @@ ota-report: doc/ota.rst
 doc/ota.rst: all benches/ota_report.py benches/ota.sp benches/ota_post.py benches/psrr.sp benches/psrr_post.py benches/ota_hot.py
 	$(PYTHON) benches/ota_report.py --out $@
 
+# ---- Extracted integrator figures for the loop model ------------------------
+# The full-period transfer and the .noise spectra of both extracted
+# integrators at every corner, on 4 cores; not part of CI.
+
+integrators: doc/integrators.rst
+
+doc/integrators.rst: all benches/integrator_figures.py modulator/integrator.py
+	$(SIGNOFF) extract signoff/stage1.toml integrator1 integrator2
+	$(PYTHON) benches/integrator_figures.py --jobs 4 --toml doc/integrators.toml --rst $@
+
 # ---- Tests and sign-off, as CI runs them ------------------------------------
 # Every step runs even if one before it failed, and the target fails if any
-# of them did. The last two hold the extracted OTAs' gain at the hot corners
-# with the xhigh_po body's temperature coefficient applied.
+# of them did. After sign-off, the extracted OTAs' gain is held at the hot
+# corners with the xhigh_po body's temperature coefficient applied, and the
+# extracted integrator1 is run at the edges of its input common-mode range.
 
 test: all
 	@status=0; \
@@ -62,8 +73,9 @@ test: all
 	            "$(PYTHON) -m sislay.guard build/gds/*.gds" \
 	            "$(SIGNOFF) run -j $(JOBS) signoff/primitives.toml" \
 	            "$(SIGNOFF) run -j $(JOBS) signoff/stage1.toml" \
-	            "$(SIGNOFF) extract signoff/stage1.toml ota1 ota2" \
-	            "$(PYTHON) benches/ota_hot.py --netlist build/extracted/ota1.spice build/extracted/ota2.spice"; do \
+	            "$(SIGNOFF) extract signoff/stage1.toml ota1 ota2 integrator1" \
+	            "$(PYTHON) benches/ota_hot.py --netlist build/extracted/ota1.spice build/extracted/ota2.spice" \
+	            "$(PYTHON) benches/cmrange.py --netlist build/extracted/integrator1.spice --jobs $(JOBS)"; do \
 	    start=$$(date +%s); \
 	    echo "==== $$step"; \
 	    $$step || status=1; \

@@ -14,7 +14,7 @@ voltage at 10 uA, at tt and at ss, -40 C) were taken from ngspice on the kit's m
 Every finding was fixed in the architecture. A second review of the plan found three more
 cases (C1 to C3), by reading alone, and nothing was simulated for them. The revisions
 after the hand sizing were reviewed once more with short ngspice runs, which found four
-cases (R1 to R4). The sizing and the first sign-off runs found the cases S1 to S11.
+cases (R1 to R4). The sizing and the sign-off runs found the cases S1 to S15.
 
 ------------------------
 1 Design review findings
@@ -47,11 +47,14 @@ that covers it.
      - An .op run of integrator1 at tt and at ss, -40 C prints the summing-node common
        mode and the tail's saturation margin, which must be 50 mV or more. The ota bench
        prints its smallest saturation margin.
-     - Partly exists. doc/sizing.rst, section 4, is the ledger (ota1 .op at every
-       corner with the inputs at VCMI, which the sizing set to 0.25 V); the tail keeps
-       192 mV or more. tests/test_sizing.py holds the tail to 50 mV at tt and ss, -40 C.
-       The ota bench prints the least saturation margin of any device of the extracted
-       OTAs at every corner. The .op of the integrator1 cell comes with the integrator.
+     - Exists. doc/sizing.rst, section 4, is the ledger (ota1 .op at every corner with
+       the inputs at VCMI, which the sizing set to 0.25 V). benches/cmrange.py runs the
+       extracted integrator1 with four ideal phases and its summing nodes free at tt and
+       ss, -40 C with the input at VCM, and reads the settled instants of the last five
+       periods in place of an .op, because the free summing nodes have no DC path: the
+       summing nodes sit at 0.277 and 0.266 V and the tail keeps 265 and 165 mV against
+       the 50 mV bar (make test run of this issue on the final layout). The ota bench prints
+       the least saturation margin of any device of the extracted OTAs at every corner.
    * - DR2
      - PSRR bench without a DC operating point
      - In the hold configuration the summing node had no DC path. With an offset sigma of
@@ -138,9 +141,14 @@ that covers it.
        section 10). At ss_cold and ff_cold ngspice found no DC solution of the cut OTA
        within the supply. tests/test_sizing.py holds the quarter tail at ss_hot, and
        keeps the first sizing's case that the outputs rail as a listed miss.
-       tail_quarter_settle should therefore fail the settling row, and tail_quarter_sndr
-       is likely to stay a listed miss; both fault entries come with the integrator and
-       stage benches.
+       tests/faults/tail_quarter.patch cuts ota1's tail from 8 fingers a side to 2. With
+       it the settle bench on the schematic read 24.6 to 47.4 ns at every corner (runs of
+       this issue with an earlier version of the deck whose phi2 lasted 100 ns, the cold
+       corners included), against 7.6 to 11.1 ns for the sound
+       extracted integrator1 away from ff_cold. Sign-off counts a fault only where the
+       sound design meets the row, and settling misses it at ff_cold (S14), so
+       tail_quarter_settle stays a pending row until S14 is mended. tail_quarter_sndr is
+       likely to stay a listed miss; its entry waits for the stage benches.
    * - DR7
      - CI time over 60 minutes on two cores
      - The plan's table added up to 24 minutes rather than 20, and its own factor of three
@@ -230,8 +238,8 @@ that covers it.
 --------------------------
 
 The hand sizing (doc/sizing.rst) ran ngspice on the kit's models at every corner and
-found the cases below in the architecture's choices. Each was mended in the design or
-stands as stated.
+found the cases S1 to S6 in the architecture's choices; the benches of the drawn cells
+found the cases after them. Each was mended in the design or stands open as stated.
 
 .. list-table::
    :header-rows: 1
@@ -374,6 +382,56 @@ stands as stated.
        the fixed sources carry the rest; the kick still comes back at every corner.
      - The psrr bench's 40 samples; doc/sizing.rst, section 6, for the kick.
      - Exists. The 40 samples lie between 0.237 and 0.269 V (doc/ota.rst, section 2).
+   * - S12
+     - Top plate kicked below ground at the start of phi1
+     - With each early phase closing together with its phase, the input gate pulled a
+       bottom plate from its reference to its level before P1E held the top plate, which
+       dipped to -0.12 V: 1.92 V across the reset switch's gate (sample bench on the
+       schematic, ss_cold).
+     - High
+     - Each early phase runs 1 ns ahead of its phase at both edges (modulator/phases.py,
+       the settle, sample and cmrange decks), so a top plate is held before its bottom
+       plate moves and let go before it. The clock generator must keep the same order.
+     - The sample bench prints the largest gate-source, gate-drain and drain-source
+       voltage of every switch device at every corner.
+     - Exists. The largest now reads 1.82 to 1.88 V on the extracted integrators over
+       the corners, under the kit's 1.95 V.
+   * - S13
+     - Operating point of the extracted integrator off the supply at the cold corners
+     - At ss_cold and ff_cold ngspice settled the extracted integrator's operating point
+       with the CMFB's sense node millions of volts away and the outputs at a rail, from
+       the OTA's starting values, with or without HSPICE compatibility; a 1 GOhm path
+       from the sense node to VCM held it at ss_cold only.
+     - Medium
+     - The integrator decks tie each output to VCM through 1 kOhm for the operating point
+       and let go from 1 ns, 25 ns before the first phi2.
+     - The settle and sample benches at ss_cold and ff_cold.
+     - Exists. Both run at every corner.
+   * - S14
+     - Common-mode ringing of ota1 in the integrator at ff_cold
+     - On the extracted integrator1 at ff_cold the output common mode rings by about
+       +-21 mV, then +-33 mV, with a period near 25 ns after each phase edge, and does not
+       die out within a phi2; about 1 % of it reaches the differential output, past the
+       0.1 % band. The schematic rings by about +-10 mV. No bench looks at the OTA's
+       common-mode loop in the integrator; the ota bench holds only the differential
+       loop.
+     - High
+     - Not mended in this issue. Balancing the halves (the MiM arrays' groups reordered
+       and mirrored, the summing, top-plate and output nets within 1.5 %) took the settle
+       time from 31 to 28 ns; the common-mode loop itself is the cause.
+     - The settle bench at ff_cold.
+     - Open. The settling row reads 28.0 ns at ff_cold against 20 ns (pending row
+       stage1:spec:settling); the other corners read 7.6 to 11.1 ns (sign-off run of this
+       issue).
+   * - S15
+     - Output common mode under VCM at ss_cold with the summing nodes free
+     - The extracted integrator1 at ss_cold settles its output common mode 30 to 35 mV
+       under VCM with the input at VCM and at both edges of its range; the schematic
+       holds it within 8 mV, and the operating point starts at 0.904 V.
+     - Medium
+     - Not mended in this issue; likely the same common-mode loop as S14.
+     - benches/cmrange.py.
+     - Open: three listed misses of the check (README.md, section 5).
 
 ----------------------------
 3 Cases of the second review
@@ -407,8 +465,14 @@ built yet, so its fix is the rule that the part must keep.
        several input levels and every corner.
      - Sampling settling of both integrators at every corner, and the SNDR model fed with
        the full-period transfer.
-     - To come with the integrator benches and the sizing work. Pending row in
-       signoff/pending.
+     - Exists. The input switches are transmission gates of 4/0.15 fingers, 12 a device
+       in integrator1 and 6 in integrator2: one finger of each device has about 50 kOhm
+       at 1.0 V at ss, -40 C (ngspice .op on the kit's models), and 12 leave Cs1 a time
+       constant near 2 ns. benches/sample.sp runs both extracted integrators at every
+       corner (sampling_error, at most 0.1 %); the worst error reads 0.021 % at ss_cold
+       and 1.0 V, and 0.0006 to 0.0041 % elsewhere (sign-off run of this issue). A device
+       that passes the kit's 0.0 to 1.95 V range of VGS and VDS fails the run; the
+       largest reads 1.88 V (ss_hot).
    * - C2
      - Clock phases unmeasured at the fast and slow corners
      - No bench measures the real clock phases at ff or ss. An overlap of phi1e and phi2e
@@ -492,7 +556,11 @@ sizing, with their fixes and the runs that cover them.
      - The sample bench runs DC levels from 0.45 to 1.35 V in 50 mV steps from both
        reference levels for Cs1, and integrator 1's measured swing for Cs2.
      - The sample bench.
-     - Not built yet. Pending row stage1:spec:sampling_error.
+     - Exists. benches/sample.sp samples every level from 0.45 to 1.35 V in 50 mV steps
+       on one side from VREFP and on the other from VREFN, so that 20 periods cover all
+       38 cases; Cs2 and Cr2 take the same levels (integrator 1's swing at the loop's peak
+       is 0.823 V differential, VCM +- 0.41 V). The worst level is 1.0 V at the cold
+       corners, as the review found.
    * - R4
      - A steady input common-mode offset moves the summing node
      - Charge balance with the phi1 reset puts the summing node at VCMI plus the
@@ -502,5 +570,13 @@ sizing, with their fixes and the runs that cover them.
      - The port table states the common-mode range of the inputs and references, 0.1 V
        or more either side of VCM, and its edges are run at ss, -40 C and ff, 125 C.
      - The integrator's common-mode range run.
-     - Not built yet. It comes with the integrator cells (pending rows
-       stage1:drc:integrator1 and the rows after it).
+     - Partly exists. README.md, section 2, states the range: the input common mode
+       within VCM +- 0.1 V, and the references' offset counts against it with the other
+       sign. benches/cmrange.py, in make test, runs the extracted integrator1 at both
+       edges at ss, -40 C and ff, 125 C, summing nodes free for 20 periods: the tail
+       keeps 85.6 mV or more (bar 50 mV), the summing node settles within 59 mV above the
+       charge-balance value, and at ff_hot the outputs come back within 11 mV of VCM. At
+       ss_cold the output common mode settles 30 to 35 mV under VCM at both edges and at
+       VCM itself (bar 20 mV), while the schematic holds it within 8 mV: three listed
+       misses of the check (make test run of this issue). The switching kicks it down each phase and the CMFB does not
+       pull it back within the phase.

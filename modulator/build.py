@@ -4,10 +4,11 @@
 
 import sys
 
+from modulator.integrator import Integrator
 from modulator.ota import Ota
 from sislay.build import main as build
 
-CELLS = (Ota("ota1"), Ota("ota2"))
+CELLS = (Ota("ota1"), Ota("ota2"), Integrator("integrator1"), Integrator("integrator2"))
 
 
 def main(argv=None) -> int:

@@ -23,10 +23,13 @@ SHORTEST_WALK  = 32            # samples that walk_variance needs
 class Clock(Checked):
     """Non-overlapping phi1 and phi2 with their early copies phi1e and phi2e.
 
-    A phase and its early copy close together at the start of their half
-    period. phi1 and phi2 open gap_ns before the other half starts, and the
-    early copies open lead_ns before them, so the top plate is let go before
-    the bottom plate moves.
+    Each early copy runs lead_ns ahead of its phase at both edges: it closes
+    at the start of its half period and the phase lead_ns later, so the top
+    plate is held before the bottom plate moves; phi1 and phi2 open gap_ns
+    before the other half starts and the early copies lead_ns before them, so
+    the top plate is let go before the bottom plate moves. An early copy that
+    closed with its phase would leave the top plate floating while the bottom
+    plate swings, and kick it below ground.
     """
 
     gap_ns: float = number(1.0, 0.1, 5.0, "ns")
@@ -42,11 +45,12 @@ class Clock(Checked):
         """Closing and opening time of each phase within its period, ns."""
         half = self.period_ns(inputs) / 2
         first, second = half - self.gap_ns, 2 * half - self.gap_ns
-        if first - self.lead_ns < 4 * self.edge_ns:
+        if first - 2 * self.lead_ns < 4 * self.edge_ns:
             raise ValueError(f"Clock: a gap of {self.gap_ns} ns and a lead of {self.lead_ns} ns "
                              f"leave no phase at {inputs.fs_mhz} MHz")
-        return {"phi1": (0.0, first), "phi1e": (0.0, first - self.lead_ns),
-                "phi2": (half, second), "phi2e": (half, second - self.lead_ns)}
+        lead = self.lead_ns
+        return {"phi1": (lead, first), "phi1e": (0.0, first - lead),
+                "phi2": (half + lead, second), "phi2e": (half, second - lead)}
 
     def source(self, name: str, inputs: sizing.Inputs) -> str:
         """PULSE source of one phase, on the node of its name in capitals."""

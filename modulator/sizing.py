@@ -685,9 +685,12 @@ class Array:
 
 
 def drawn_array(item: Array) -> MimArray:
-    """The MimArray primitive of an integrator's array, both halves."""
+    """The MimArray primitive of an integrator's array, both halves: the second
+    in reverse and placed as the mirror of the first, so that the two halves'
+    plates and tracks see alike neighbours (modulator/integrator.py)."""
     counts = tuple(item.groups.values())
-    return MimArray(item.side_um, item.side_um, counts + counts, item.rows, item.columns)
+    return MimArray(item.side_um, item.side_um, counts + counts[::-1], item.rows, item.columns,
+                    placement="mirrored")
 
 
 def arrays(inputs: Inputs) -> list:

@@ -17,6 +17,9 @@ FAILED = re.compile(r"^(Error|.*error on line|.*unknown subckt|.*could not find 
                     r"|.*timestep too small)", re.M | re.I)
 
 
+SPICEINIT = "set num_threads=1\n"
+
+
 class SpiceError(RuntimeError):
     """An ngspice run failed or printed no figure it was asked for."""
 
@@ -83,6 +86,9 @@ def run(deck: str, item: Corner, wanted=(), folder=None, timeout=600, files=()) 
         work.mkdir(parents=True, exist_ok=True)
         title, _, body = deck.partition("\n")
         (work / "run.sp").write_text(f"{title}\n{header(item)}{body}")
+        # ngspice evaluates devices on two threads unless told otherwise, and
+        # reads no OMP_NUM_THREADS; it reads .spiceinit from its folder.
+        (work / ".spiceinit").write_text(SPICEINIT)
         env = dict(os.environ, OMP_NUM_THREADS="1")
         try:
             result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True,

@@ -12,7 +12,7 @@ import klayout.db as kdb
 from sislay import tech
 
 PRIMITIVE_PREFIXES = ("diffpair_", "currentmirror_", "mimarray_", "resarray_", "polyres_", "pnparray_",
-                      "dnwprobe_")
+                      "dnwprobe_", "switch_")
 
 LAYERS = tech.LAYERS
 

@@ -20,6 +20,7 @@ def run_deck(deck: Path, folder: Path, extra: str = "", cells=CELLS) -> dict:
     text = (f"* bench test\n.lib {MODELS} tt\n.param vdd=1.8\n.temp 27\n"
             f"{netlists}\n{extra}\n{body}")
     (folder / "run.sp").write_text(text)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
                             text=True, timeout=300)
     figures = {}

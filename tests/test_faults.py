@@ -13,7 +13,7 @@ import pytest
 from sislay import tech
 
 ROOT = Path(__file__).resolve().parents[1]
-ARRAY = "mimarray_w5_l5_g8x24x8x24_r8_c8"
+ARRAY = "mimarray_w5_l5_g8x24x24x8_r8_c8_mirrored"
 CAPM_SPACE_NM = tech.RULES["capm_space"].nm
 
 

@@ -7,7 +7,7 @@ import subprocess
 import klayout.db as kdb
 import pytest
 
-from modulator.build import CELLS
+from modulator.build import CELLS as STAGE
 from modulator.ota import SIZES, Ota
 from modulator.ota_layout import (CLEAR, DNW_BAND, GAP, PAD2_X, PAIR_CLEAR, PITCH, TRUNK, Board,
                                   Wire, apart, check, draw_ota, free_column, place, row_length,
@@ -17,6 +17,7 @@ from sislay.cell import BuildError, drawing
 from sislay.guard import check_file, layer
 from sislay.tech import rule
 
+CELLS = [cell for cell in STAGE if isinstance(cell, Ota)]
 IDS = [cell.name for cell in CELLS]
 
 

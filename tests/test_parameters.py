@@ -7,13 +7,14 @@ from dataclasses import fields, replace
 import pytest
 
 from sislay.primitives import (CurrentMirror, DiffPair, DnwProbe, DnwRing, GuardRing, MimArray,
-                               PnpArray, ResArray)
+                               PnpArray, ResArray, Switch)
 
 PRIMITIVES = [DiffPair(), DiffPair("pfet", body="source"), GuardRing(), CurrentMirror(),
               CurrentMirror("pfet", ratios=(1, 1, 3, 8)),
               CurrentMirror(ratios=(20, 20, 1), taps="all"), DnwRing(), DnwProbe(),
               MimArray(groups=(2, 2), rows=2, columns=2), PnpArray(), PnpArray("W0p68L0p68"),
-              ResArray(), ResArray(width_um=1.41, groups=(4, 4), connection="parallel")]
+              ResArray(), ResArray(width_um=1.41, groups=(4, 4), connection="parallel"),
+              Switch(), Switch("pfet", fingers=3, dummy=1)]
 
 
 def past_limits(item):
@@ -147,18 +148,108 @@ def test_mirror_interleaves_its_branches():
 
 def test_mim_groups_that_cannot_be_common_centroid_fail():
     """Integrator 2's groups in 50 fF units hold two odd counts: no common centroid."""
-    with pytest.raises(ValueError, match=r"MimArray\.groups = \(3, 2, 6, 3, 2, 6\): .*cannot be "
+    with pytest.raises(ValueError, match=r"MimArray\.groups = \(3, 2, 6, 6, 2, 3\): .*cannot be "
                                          r"placed in common centroid"):
-        MimArray(unit_w_um=5.0, unit_l_um=5.0, groups=(3, 2, 6, 3, 2, 6), rows=5, columns=5)
+        MimArray(unit_w_um=5.0, unit_l_um=5.0, groups=(3, 2, 6, 6, 2, 3), rows=5, columns=5)
     with pytest.raises(ValueError, match=r"do not fit a 2 x 2 grid"):
         MimArray(groups=(4, 2), rows=2, columns=2)
 
 
 def test_mim_groups_share_the_centre():
     from sislay.primitives.mim import common_centroid
-    placed = common_centroid([6, 4, 12, 6, 4, 12], 7, 7)
+    placed = common_centroid([6, 4, 12, 12, 4, 6], 7, 7)
     for group in range(6):
         cells = [position for position, owner in placed.items() if owner == group]
         rows = sum(row for row, _ in cells) / len(cells)
         columns = sum(column for _, column in cells) / len(cells)
         assert (rows, columns) == (3.0, 3.0)
+
+
+# ---- Mirrored MiM placement -------------------------------------------------
+
+
+def owned(placed: dict, group: int) -> list:
+    return sorted(position for position, owner in placed.items() if owner == group)
+
+
+def centroid(cells: list) -> tuple:
+    return (sum(row for row, _ in cells) / len(cells),
+            sum(column for _, column in cells) / len(cells))
+
+
+def test_mirrored_groups_are_mirrors_about_the_centre_column():
+    from sislay.primitives.mim import mirrored_centroid
+    placed = mirrored_centroid([8, 24, 24, 8], 8, 8)
+    assert len(placed) == 64
+    for group, units in enumerate((8, 24, 24, 8)):
+        cells = owned(placed, group)
+        assert len(cells) == units
+        assert centroid(cells) == (3.5, 3.5)
+        assert owned(placed, 3 - group) == sorted((row, 7 - column) for row, column in cells)
+
+
+def test_mirrored_odd_grid_puts_the_smallest_pair_on_the_centre_lines():
+    """Integrator 2's array: 9 fours hold Cs2 and Ci2, and Cr2 (4 units a half)
+    takes the centre column and row at distances 1 and 2, one of each per half."""
+    from sislay.primitives.mim import mirrored_centroid
+    placed = mirrored_centroid([6, 4, 12, 12, 4, 6], 7, 7)
+    for group, units in enumerate((6, 4, 12, 12, 4, 6)):
+        cells = owned(placed, group)
+        assert len(cells) == units
+        assert centroid(cells) == (3.0, 3.0)
+    for group in (0, 2):
+        assert owned(placed, 5 - group) == sorted((row, 6 - column)
+                                                  for row, column in owned(placed, group))
+    assert owned(placed, 1) == [(1, 3), (3, 2), (3, 4), (5, 3)]
+    assert owned(placed, 4) == [(2, 3), (3, 1), (3, 5), (4, 3)]
+    assert owned(placed, -1) == [(0, 3), (3, 0), (3, 3), (3, 6), (6, 3)]
+
+
+@pytest.mark.parametrize("counts, smallest", [((4, 6, 12, 12, 6, 4), 0),
+                                              ((6, 4, 12, 12, 4, 6), 1)],
+                         ids=["smallest first", "smallest second"])
+def test_mirrored_centre_lines_go_to_the_smallest_pair_in_either_order(counts, smallest):
+    from sislay.primitives.mim import mirrored_centroid
+    placed = mirrored_centroid(list(counts), 7, 7)
+    on_lines = {owner for (row, column), owner in placed.items()
+                if (row == 3 or column == 3) and owner >= 0}
+    assert on_lines == {smallest, 5 - smallest}
+
+
+@pytest.mark.parametrize("counts, fits", [((4, 4, 4, 4), True), ((6, 4, 4, 6), False)],
+                         ids=["all places", "one pair past"])
+def test_mirrored_places_just_inside_and_past_the_grid(counts, fits):
+    """3 x 7: three fours and one pair on the centre lines, 16 units, although 21
+    positions would hold 20."""
+    if fits:
+        MimArray(groups=counts, rows=3, columns=7, placement="mirrored")
+    else:
+        with pytest.raises(ValueError, match=r"cannot be placed mirrored on a 3 x 7 grid: "
+                                             r"4 places for 5 pairs"):
+            MimArray(groups=counts, rows=3, columns=7, placement="mirrored")
+
+
+@pytest.mark.parametrize("groups, rows, columns, message", [
+    ((8, 24, 8, 24), 8, 8, "reading the same from both ends"),
+    ((8, 24, 24), 8, 8, "reading the same from both ends"),
+    ((3, 2, 6, 6, 2, 3), 5, 5, "every count must be even"),
+    ((2, 8, 8, 2), 3, 8, "both even or both odd"),
+    ((24, 24, 24, 24), 8, 8, "do not fit"),
+], ids=["unpaired", "odd length", "odd count", "mixed grid", "too many"])
+def test_mirrored_refuses_what_it_cannot_place(groups, rows, columns, message):
+    with pytest.raises(ValueError, match=rf"MimArray\.groups = .*{message}"):
+        MimArray(groups=groups, rows=rows, columns=columns, placement="mirrored")
+
+
+def test_default_placement_keeps_the_array_names():
+    assert MimArray().name == "mimarray_w5_l5_g8x24x8x24_r8_c8"
+    assert (MimArray(groups=(8, 24, 24, 8), placement="mirrored").name
+            == "mimarray_w5_l5_g8x24x24x8_r8_c8_mirrored")
+
+
+def test_only_the_integrators_place_mirrored():
+    from modulator.build import CELLS as STAGE
+    from modulator.integrator import Integrator
+    for cell in STAGE:
+        caps = cell.caps() if isinstance(cell, Integrator) else cell.parts()["caps"]
+        assert caps.placement == ("mirrored" if isinstance(cell, Integrator) else "centroid")

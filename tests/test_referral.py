@@ -163,11 +163,14 @@ def test_phase_windows():
     clock = phases.Clock()
     windows = clock.windows(INPUTS)
     period = 1e3 / 19.2
-    assert windows["phi2"][0] - windows["phi1"][1] == pytest.approx(clock.gap_ns)
+    assert windows["phi2e"][0] - windows["phi1"][1] == pytest.approx(clock.gap_ns)
     assert period - windows["phi2"][1] == pytest.approx(clock.gap_ns)
-    assert windows["phi1"][1] - windows["phi1e"][1] == pytest.approx(clock.lead_ns)
-    assert windows["phi2"][1] - windows["phi2e"][1] == pytest.approx(clock.lead_ns)
-    assert windows["phi2e"][1] - windows["phi2e"][0] > 22.0
+    for phase in ("phi1", "phi2"):
+        start, end = windows[phase]
+        early_start, early_end = windows[phase + "e"]
+        assert start - early_start == pytest.approx(clock.lead_ns)
+        assert end - early_end == pytest.approx(clock.lead_ns)
+    assert windows["phi2e"][1] - windows["phi2"][0] > 22.0
 
 
 def test_clock_without_room_fails():

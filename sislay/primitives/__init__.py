@@ -10,6 +10,7 @@ from sislay.primitives.mirror import CurrentMirror
 from sislay.primitives.pnp import PnpArray
 from sislay.primitives.polyres import PolyRes
 from sislay.primitives.resistor import ResArray
+from sislay.primitives.switch import Switch
 
 __all__ = ["CurrentMirror", "DiffPair", "DnwProbe", "DnwRing", "GuardRing", "MimArray",
-           "PnpArray", "PolyRes", "ResArray"]
+           "PnpArray", "PolyRes", "ResArray", "Switch"]

@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass
 
 from sislay import tech
-from sislay.cell import Cell, Port, count, length_um, ratios
+from sislay.cell import Cell, Port, choice, count, length_um, ratios
 from sislay.geometry import Shapes, cut_array
 from sislay.primitives.guard_ring import ring_around
 from sislay.primitives.mirror import interleave
@@ -74,14 +74,101 @@ def common_centroid(counts: list, rows: int, columns: int) -> dict:
     return placed
 
 
+def mirrored_centroid(counts: list, rows: int, columns: int) -> dict:
+    """Grid position -> group, each group point-symmetric about the array centre
+    and group i the left-right mirror of group n+1-i.
+
+    Positions are dealt in fours, a position, its mirror through the centre and
+    its two mirrors across the centre lines, from the centre outwards and
+    interleaved by pair: the first group of the pair takes the position and its
+    mirror through the centre, the second the other two. A pair's groups must
+    therefore have equal, even counts, and the grid must be even or odd on both
+    sides. On an odd grid the centre row and the centre column hold no fours.
+    Where the fours run short, the pair with the fewest units takes, at each
+    distance from the centre, two positions on the centre column for one group
+    and two on the centre row for the other, which group taking the column
+    alternating from one distance to the next. This pair's groups are then not
+    mirrors of one another, but each holds its share of column and row.
+    Positions left over are dummies (group -1).
+    """
+    total = len(counts)
+    half = total // 2
+    if total % 2 or any(counts[group] != counts[total - 1 - group] for group in range(half)):
+        raise ValueError(f"groups {counts} cannot be placed mirrored: the list must hold pairs "
+                         f"of equal count, reading the same from both ends")
+    if any(units % 2 for units in counts):
+        raise ValueError(f"groups {counts} cannot be placed mirrored: every count must be even")
+    if rows % 2 != columns % 2:
+        raise ValueError(f"groups {counts} cannot be placed mirrored on a {rows} x {columns} "
+                         f"grid: rows and columns must be both even or both odd")
+    if sum(counts) > rows * columns:
+        raise ValueError(f"{sum(counts)} units do not fit a {rows} x {columns} grid")
+
+    # fours, by the lower left position of each
+    centre = ((rows - 1) / 2, (columns - 1) / 2)
+    fours = []
+    for row in range(rows // 2):
+        for column in range(columns // 2):
+            distance = math.hypot(row - centre[0], column - centre[1])
+            angle = math.atan2(row - centre[0], column - centre[1])
+            fours.append((round(distance, 9), angle, (row, column)))
+    fours.sort()
+
+    # centre column and row of an odd grid, innermost first
+    needed = [counts[group] // 2 for group in range(half)]
+    short = sum(needed) - len(fours)
+    crosses = min(rows, columns) // 2 if rows % 2 else 0
+    if short > crosses:
+        raise ValueError(f"groups {counts} cannot be placed mirrored on a {rows} x {columns} "
+                         f"grid: {len(fours) + crosses} places for {sum(needed)} pairs of units")
+    placed = {}
+    middle = (rows // 2, columns // 2)
+    distance = 1
+    for group in sorted(range(half), key=lambda group: (counts[group], group)):
+        while short > 0 and needed[group] > 0:
+            column, row = group, total - 1 - group
+            if needed[group] % 2 == 0:
+                column, row = row, column
+            placed[middle[0] - distance, middle[1]] = column
+            placed[middle[0] + distance, middle[1]] = column
+            placed[middle[0], middle[1] - distance] = row
+            placed[middle[0], middle[1] + distance] = row
+            needed[group] -= 1
+            short -= 1
+            distance += 1
+
+    order = interleave(needed)
+    for index, (_, _, (row, column)) in enumerate(fours):
+        group = order[index] if index < len(order) else -1
+        partner = total - 1 - group if group >= 0 else -1
+        placed[row, column] = placed[rows - 1 - row, columns - 1 - column] = group
+        placed[row, columns - 1 - column] = placed[rows - 1 - row, column] = partner
+    for row in range(rows):
+        for column in range(columns):
+            placed.setdefault((row, column), -1)
+    return placed
+
+
+PLACEMENTS = {"centroid": common_centroid, "mirrored": mirrored_centroid}
+
+
 @dataclass(frozen=True)
 class MimArray(Cell):
     """Unit capacitors in groups, common centroid, inside one ring of dummy units.
 
     Group g has its top plates on TOPg (met4 spine at the left) and its bottom
     plates on BOTg (met1 spine at the right). Dummy units have both plates on
-    DUM, whose spines lie next to the array on both sides. Each unit's top
-    plate is reached through its own via3 array.
+    DUM, whose bottom spine lies next to the array and whose top spine lies
+    outermost. Each unit's top plate is reached through its own via3 array.
+
+    Placement "centroid" interleaves every group on its own (common_centroid).
+    Placement "mirrored" makes group i the left-right mirror of group n+1-i, so
+    that the two halves of a differential pair of capacitors see alike
+    neighbours and wiring (mirrored_centroid). Each group keeps its centroid at
+    the centre in both. The mirrored placement gives up any group list that is
+    not symmetric with even counts, and on an odd grid its smallest pair may be
+    placed on the centre row and column rather than mirrored. Its cell names end
+    in _mirrored.
     """
 
     prefix = "mimarray"
@@ -90,12 +177,21 @@ class MimArray(Cell):
     groups: tuple = ratios((8, 24, 8, 24), 1, 256, 8, key="g")
     rows: int = count(8, 1, 16, key="r")
     columns: int = count(8, 1, 16, key="c")
+    placement: str = choice("centroid", tuple(PLACEMENTS))
+
+    @property
+    def name(self) -> str:
+        # arrays of the default placement keep the names they had before it existed
+        return super().name.removesuffix("_centroid")
 
     def check(self):
         try:
-            common_centroid(list(self.groups), self.rows, self.columns)
+            self.place()
         except ValueError as error:
             raise ValueError(f"MimArray.groups = {self.groups!r}: {error}") from None
+
+    def place(self) -> dict:
+        return PLACEMENTS[self.placement](list(self.groups), self.rows, self.columns)
 
     # ---- Schematic ---------------------------------------------------------
 
@@ -122,7 +218,7 @@ class MimArray(Cell):
         shapes = Shapes()
         w, l = tech.nm(self.unit_w_um), tech.nm(self.unit_l_um)
         rows, columns = self.rows + 2, self.columns + 2
-        inner = common_centroid(list(self.groups), self.rows, self.columns)
+        inner = self.place()
         nets = self.nets() + [(DUMMY, DUMMY)]
         group_of = {}
         for row in range(rows):
@@ -131,10 +227,14 @@ class MimArray(Cell):
                 group_of[row, column] = group if group >= 0 else len(nets) - 1
 
         # channel above each row: top tracks low, bottom tracks high. The dummy net's
-        # spines lie next to the array. Its bottom track lies in the middle of the
-        # others, which stand in mirrored order on either side (BOT2, BOT1, DUM, BOT4,
-        # BOT3 from the deepest), so that the first and the last group both run beside
-        # it, and the second and the last but one at the two ends.
+        # bottom track lies in the middle of the others, which stand in mirrored order
+        # on either side (BOT2, BOT1, DUM, BOT4, BOT3 from the deepest), so that the
+        # first and the last group both run beside it, and the second and the last
+        # but one at the two ends. Its top track lies beside the first group's and its
+        # top spine outermost, beside the last group's. The top tracks stay in group
+        # order: mirrored, they would put the second and the last but one group at the
+        # two edges of the channel, where one's tabs cross every other track and the
+        # other's none.
         top_nets = sorted({nets[group][0] for group in group_of.values()},
                           key=lambda net: (net != DUMMY, net))
         named = sorted({nets[group][1] for group in group_of.values()} - {DUMMY})
@@ -188,8 +288,9 @@ class MimArray(Cell):
         # spines: top nets on met4 at the left, bottom nets on met1 at the right
         left = -PLATE - SPINE_GAP
         right = (columns - 1) * pitch_x + w + PLATE + SPINE_GAP
+        top_spines = [*top_nets[1:], DUMMY]
         spine_x = {net: left - index * (SPINE4 + rule("m4_space") + 100)
-                   for index, net in enumerate(top_nets)}
+                   for index, net in enumerate(top_spines)}
         bottom_x = {net: right + index * (SPINE1 + rule("m1_space") + 100)
                     for index, net in enumerate(spine_order)}
         low = bottom_track_y(0, bottom_nets[0]) - TRACK2_PITCH
