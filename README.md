@@ -263,28 +263,28 @@ charge lifts the free summing node 27 to 59 mV above the charge-balance value
 .ci/run installs what it uses, builds every view, runs `make test` (pytest on every core,
 the guard check, both sign-off runs, the hot-corner check of the extracted OTAs and the
 common-mode range of the extracted integrator1) and prints the open items, with the time
-of each step. The 8-core figures below come from `CI=true HOME=$(mktemp -d) bash .ci/run`
-on a clean clone of commit 070fe78, which passed; a helper's four ngspice runs shared the
-machine for the whole run, and a run under `taskset -c 0,1` for its last seven minutes.
-The 2-core column is the run of commit 70a99b4, before the integrators. Most of the time
-is ngspice: the sample bench's five corners, each a transient of both extracted
-integrators over 20 periods, take most of the stage1 sign-off, then the settle bench,
-the tail_quarter fault, the 40 psrr samples and the ota bench.
+of each step. The figures below come from two runs of `CI=true HOME=$(mktemp -d) bash
+.ci/run` on clean clones of commit 070fe78, both of which passed: one on all 8 cores of
+the development machine and one under `taskset -c 0,1`. A helper's four ngspice runs
+shared the machine during both, and the 2-core run started seven minutes before the
+8-core one ended. Most of the time is ngspice: the sample bench's five corners, each a
+transient of both extracted integrators over 20 periods, take most of the stage1
+sign-off, then the settle bench, the tail_quarter fault, the 40 psrr samples and the ota
+bench.
 
-| step | 8 cores, 070fe78 | 2 cores, 70a99b4 |
+| step | 8 cores | 2 cores |
 |---|---|---|
-| install | 15 s | 9 s |
-| build every view | 16 s | 8 s |
-| pytest | 289 s | 693 s |
-| guard check | 2 s | 1 s |
-| signoff primitives | 53 s | 55 s |
-| signoff stage1 | 1015 s (spec 791 s, faults 223 s) | 302 s |
-| extract and the OTAs' hot-corner gain | 130 s | 103 s |
-| integrator1's common-mode range | 183 s | - |
-| whole run | 1720 s | 1179 s |
+| install | 15 s | 14 s |
+| build every view | 16 s | 15 s |
+| pytest | 289 s | 516 s |
+| guard check | 2 s | 3 s |
+| signoff primitives | 53 s | 76 s |
+| signoff stage1 | 1015 s (spec 791 s, faults 223 s) | 1989 s (spec 1672 s, faults 316 s) |
+| extract and the OTAs' hot-corner gain | 130 s | 133 s |
+| integrator1's common-mode range | 183 s | 280 s |
+| whole run | 1720 s | 3042 s |
 
-The run of 070fe78 is over the project's budget of 15 minutes on 8 cores, and no 2-core
-run of it had ended when this table was written. The sample bench is the
-largest item: each corner's run holds both integrators for all 20 periods, although
-integrator 2 needs 11 of them, and one deck per integrator would let the corners run on
-more cores at once.
+Both runs are over the project's budget, 15 minutes on 8 cores and 45 on two. The
+sample bench is the largest item: each corner's run holds both integrators for all 20
+periods, although integrator 2 needs 11 of them, and one deck per integrator would let
+the corners run on more cores at once.
