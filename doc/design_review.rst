@@ -143,10 +143,10 @@ that covers it.
        keeps the first sizing's case that the outputs rail as a listed miss.
        tests/faults/tail_quarter.patch cuts ota1's tail from 8 fingers a side to 2. With
        it the settle bench on the schematic read 24.6 to 47.4 ns at every corner (runs of
-       this issue with an earlier version of the deck whose phi2 lasted 100 ns, the cold
-       corners included), against 7.6 to 11.1 ns for the sound
-       extracted integrator1 away from ff_cold. Sign-off counts a fault only where the
-       sound design meets the row, and settling misses it at ff_cold (S14), so
+       issue 10 with an earlier version of the deck whose phi2 lasted 100 ns, the cold
+       corners included), against 7.6 to 11.1 ns for the sound extracted integrator1
+       away from ff_cold, for the bench's half-size step. Sign-off counts a fault only
+       where the sound design meets the row, and settling misses it (S14), so
        tail_quarter_settle stays a pending row until S14 is mended. tail_quarter_sndr is
        likely to stay a listed miss; its entry waits for the stage benches.
    * - DR7
@@ -408,28 +408,28 @@ found the cases after them. Each was mended in the design or stands open as stat
      - The settle and sample benches at ss_cold and ff_cold.
      - Exists. Both run at every corner.
    * - S14
-     - Common-mode ringing of ota1 in the integrator at ff_cold
-     - On the extracted integrator1 at ff_cold the output common mode rings by about
-       +-21 mV, then +-33 mV, with a period near 25 ns after each phase edge, and does not
-       die out within a phi2; about 1 % of it reaches the differential output, past the
-       0.1 % band. The schematic rings by about +-10 mV. No bench looks at the OTA's
-       common-mode loop in the integrator; the ota bench holds only the differential
-       loop.
+     - Common-mode ringing of ota1 in the integrator
+     - On the extracted integrator1 the output common mode of ota1 rings after each
+       phase edge at every corner, and more for a larger step; part of it reaches the
+       differential output (about 1 % at ff_cold for the settle bench's step, past the
+       0.1 % band). For integrator 1's largest step, a1 times twice the reference, the
+       settling row fails at tt, ss_cold and ff_cold (runs reported in issue 19, not
+       repeated by the project). No bench looks at the OTA's common-mode loop in the
+       integrator; the ota bench holds only the differential loop.
      - High
-     - Not mended in this issue. Balancing the halves (the MiM arrays' groups reordered
-       and mirrored, the summing, top-plate and output nets within 1.5 %) took the settle
-       time from 31 to 28 ns; the common-mode loop itself is the cause.
-     - The settle bench at ff_cold.
-     - Open. The settling row reads 28.0 ns at ff_cold against 20 ns (pending row
-       stage1:spec:settling); the other corners read 7.6 to 11.1 ns (sign-off run of this
-       issue).
+     - Not mended. The cause is ota1's common-mode loop (the CMFB of modulator/ota.py).
+     - The settle bench, whose step of a1 times the reference is half of integrator 1's
+       largest step.
+     - Open (pending row stage1:spec:settling). For the bench's half-size step the row
+       reads 28.0 ns at ff_cold and 7.6 to 11.1 ns at the other corners against 20 ns
+       (stage1 sign-off of 070fe78).
    * - S15
      - Output common mode under VCM at ss_cold with the summing nodes free
      - The extracted integrator1 at ss_cold settles its output common mode 30 to 35 mV
        under VCM with the input at VCM and at both edges of its range; the schematic
        holds it within 8 mV, and the operating point starts at 0.904 V.
      - Medium
-     - Not mended in this issue; likely the same common-mode loop as S14.
+     - Not mended; likely the same common-mode loop as S14.
      - benches/cmrange.py.
      - Open: three listed misses of the check (README.md, section 5).
 

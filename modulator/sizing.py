@@ -446,7 +446,7 @@ KICK_NS = 300                  # long enough to show a slow common-mode ring
 def integrator_deck(ota: Ota, inputs: Inputs, analysis: str) -> str:
     """ota1 with Ci back to its inputs, Cs and the next stage's load; DC paths to VCMI.
 
-    analysis: "step" (both bottom plates step by a full-scale Vref, opposite),
+    analysis: "step" (both bottom plates step by Vref, opposite: integrator 1's largest step),
     "kick" (both step together by KICK_V) or "noise" (.noise of the output).
     """
     cs = inputs.cs1_pf + inputs.input_wiring_pf
@@ -543,7 +543,7 @@ def integrator_choice(ota: Ota, inputs: Inputs, corner: spice.Corner) -> tuple:
 
 
 def integrator_step_ns(ota: Ota, inputs: Inputs, corner: spice.Corner) -> float:
-    """Settling time of integrator 1's full-scale step, ns."""
+    """Settling time of integrator 1's largest step, a1 times twice the reference, ns."""
     step = run_ota_deck(integrator_deck(ota, inputs, "step"), corner, files=("tran.txt",))
     return settle_time_ns(step["tran.txt"])
 
@@ -1122,12 +1122,13 @@ def report(study_: Study, loops: LoopStudy, resistance: dict) -> str:
                   "tau (ns)", "tau needed (ns)", "settled (ns)"], rows)
     out += ["A transient of ota1 in integrator 1's integrating phase checks the budget: Ci",
             "back to the inputs, Cs on them, Cs2 and wiring as the load, and the summing nodes",
-            "held at VCMI through 1 TOhm. Both bottom plates step by the reference in opposite",
-            "directions for the full-scale step. For the common-mode kick both step by",
-            f"{KICK_V} V together, and the output common mode must come back to VCM and stay",
-            f"there; the table gives it at the end of {KICK_NS} ns and the value farthest from",
-            "that over the last 100 ns. The rows after the chosen design are the alternatives",
-            "that the same runs rejected.", ""]
+            "held at VCMI through 1 TOhm. Both bottom plates step by the reference, 0.9 V, in",
+            "opposite directions, so that the output steps by a1 times twice the reference,",
+            "integrator 1's largest step; the settle bench's step is half of it. For the",
+            f"common-mode kick both step by {KICK_V} V together, and the output common mode",
+            f"must come back to VCM and stay there; the table gives it at the end of {KICK_NS} ns",
+            "and the value farthest from that over the last 100 ns. The rows after the chosen",
+            "design are the alternatives that the same runs rejected.", ""]
 
     def shown(value):
         return "no" if value is None else f"{value:.1f}"

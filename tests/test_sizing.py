@@ -127,7 +127,7 @@ def test_noise_factor_bench_reads_one_on_a_resistor():
 
 
 def test_settling_budget_against_transient(ota1_tt):
-    """A full-scale step of integrator 1 settles within a factor 2 of the budget."""
+    """Integrator 1's largest step settles within a factor 2 of the budget."""
     ota = Ota("ota1")
     budget = sizing.first_settling(INPUTS, ota1_tt, sizing.input_capacitance_pf(ota),
                                    sizing.cc_pf(ota, TT))

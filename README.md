@@ -125,7 +125,8 @@ from it.
 | OUTP, OUTN | outputs, common mode at VCM |
 | VCM | output common mode, the CMFB's reference |
 | IBIAS | 10 uA bias current in |
-| AVDD, AVSS | analog supply and ground; AVSS is the deep n-well island's p-well |
+| AVDD | analog supply, 1.8 V; the specification's rows hold at 1.8 V only. At 1.62 V and ss, -40 C, integrator 2 fails to sample Cs2 and to settle |
+| AVSS | ground, the deep n-well island's p-well |
 
 modulator/integrator.py composes integrator1 and integrator2 from their OTA, one
 MimArray and Switch primitives, and modulator/integrator_layout.py draws each with its
@@ -160,7 +161,8 @@ check runs (section 5).
 | P2, P2B | integrator2 only: phi2 and its complement, Cs2's VCM gate |
 | P1E, P1EB, P2E, P2EB | the early phases and their complements: top-plate switches and their dummies |
 | RP, RPB, RN, RNB | phi2 with the bit, phi2 without it, and their complements: VREFP and VREFN |
-| AVDD, AVSS | analog supply and ground |
+| AVDD | analog supply, 1.8 V; the specification's rows hold at 1.8 V only. At 1.62 V and ss, -40 C, integrator 2 fails to sample Cs2 and to settle |
+| AVSS | ground |
 
 ## 3 Set-up
 
@@ -220,21 +222,21 @@ unity crossing, the least saturation margin and the linear output range. benches
 runs ota1 in the hold configuration with 40 mismatch samples at tt (row psrr, 50 dB at
 100 kHz); a sample whose DC output lies more than 10 mV from balance, whose input common
 mode lies more than 25 mV from VCMI or whose tail current lies more than 20 % from its
-design value is a failed run. benches/settle.sp steps integrator1 by the full reference
-at every corner with four ideal phases, and benches/settle_post.py prints settle_ns, the
-time from the start of phi2 to the 0.1 % band (row settling, 20 ns); its phi2 lasts
-40 ns so that a slow step is timed past the row. benches/sample.sp, which
-benches/sample_deck.py writes, runs the sampling phase of both integrators at every
-corner over DC levels from 0.45 to 1.35 V, and benches/sample_post.py prints the worst
-charge error of Cs1 and Cs2 at the end of sampling and its level (row sampling_error,
-0.1 %) and the largest gate-source, gate-drain and drain-source voltage of every switch
-device; a device past 1.95 V, the top of the range where the kit's documentation gives
-the 1.8 V devices' models as valid, is a failed run. Both integrator decks tie the outputs
-to VCM through 1 kOhm for the operating point and let them go at 1 ns, because at the
-cold corners the kit's xhigh_po model lets ngspice settle the extracted integrator with
-the CMFB's sense node millions of volts away. The planted fault tail_quarter_settle
-(tests/faults/tail_quarter.patch) cuts ota1's tail to a quarter and must fail the
-settling row.
+design value is a failed run. benches/settle.sp steps integrator1 by a1 times the
+reference, half of its largest step, at every corner with four ideal phases, and
+benches/settle_post.py prints settle_ns, the time from the start of phi2 to the 0.1 %
+band (row settling, 20 ns); its phi2 lasts 40 ns so that a slow step is timed past the
+row. benches/sample.sp, which benches/sample_deck.py writes, runs the sampling phase of
+both integrators at every corner over DC levels from 0.45 to 1.35 V, and
+benches/sample_post.py prints the worst charge error of Cs1 and Cs2 at the end of
+sampling and its level (row sampling_error, 0.1 %) and the largest gate-source,
+gate-drain and drain-source voltage of every switch device; a device past 1.95 V, the
+top of the range where the kit's documentation gives the 1.8 V devices' models as valid,
+is a failed run. Both integrator decks tie the outputs to VCM through 1 kOhm for the
+operating point and let them go at 1 ns, because at the cold corners the kit's xhigh_po
+model lets ngspice settle the extracted integrator with the CMFB's sense node millions
+of volts away. The planted fault tail_quarter_settle (tests/faults/tail_quarter.patch)
+cuts ota1's tail to a quarter and must fail the settling row.
 
 Two of the project's own checks run after sign-off in `make test`. benches/ota_hot.py
 runs the extracted OTAs at ff_hot and ss_hot with every xhigh_po body corrected for the
