@@ -4,8 +4,8 @@
 * integrator1 runs two bench periods from its operating point with both inputs
 * at VCM. In the first phi2 the bit is 1: side P's bottom plate steps from VCM
 * to VREFP and side N's to VREFN, the reference in opposite directions, and the
-* output steps by a1 times 0.9 V, half of integrator 1's largest step (a 0 dBFS
-* input against the opposite reference). In the second phi2 the bit is 0 and
+* output steps by a1 times 0.9 V; the largest step, a 0 dBFS input against the
+* opposite reference, is twice that. In the second phi2 the bit is 0 and
 * the output steps back. Each phi2 lasts 40 ns, twice the settling row, so that
 * a slow output is timed past the row's 20 ns.
 * benches/settle_post.py takes settle_ns, the longer of the two times from the

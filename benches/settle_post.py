@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------------
 # settle_post.py          Settling time of integrator 1's steps of a1 times the
-#                         reference, half of integrator 1's largest step
+#                         reference, half of its largest step
 # ----------------------------------------------------------------------------
 # Reads settle.txt that benches/settle.sp writes in SIGNOFF_DIR and prints
 # settle_ns, the longer of the two steps' times from the start of phi2 until

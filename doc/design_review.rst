@@ -414,7 +414,8 @@ found the cases after them. Each was mended in the design or stands open as stat
        differential output (about 1 % at ff_cold for the settle bench's step, past the
        0.1 % band). For integrator 1's largest step, a1 times twice the reference, the
        settling row fails at tt, ss_cold and ff_cold (runs reported in issue 19, not
-       repeated by the project). No bench looks at the OTA's common-mode loop in the
+       repeated by the project). The schematic rings less, about +-10 mV at ff_cold for
+       the bench's step. No bench looks at the OTA's common-mode loop in the
        integrator; the ota bench holds only the differential loop.
      - High
      - Not mended. The cause is ota1's common-mode loop (the CMFB of modulator/ota.py).
